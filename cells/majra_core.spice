@@ -1,0 +1,57 @@
+.subckt majra_core VINP VINN VCM VREF VDDA VSSA VDDD VSSD PD SAMPLE CAL_SAMPLE LATCH_EN
++ D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 COMP
+
+* logic to analog
+xpd_buf PD VSSD VSSD VDDD VDDD pd_a sky130_fd_sc_hd__buf_2
+xsample_buf SAMPLE VSSD VSSD VDDD VDDD sample_a sky130_fd_sc_hd__buf_4
+xcal_buf CAL_SAMPLE VSSD VSSD VDDD VDDD cal_a sky130_fd_sc_hd__buf_2
+xlatch_buf LATCH_EN VSSD VSSD VDDD VDDD latch_a sky130_fd_sc_hd__clkbuf_4
+
+* dac bits: inverted for the p driver and buffered for the n driver, so p holds the code
+xinvp1 D1 VSSD VSSD VDDD VDDD inp1 sky130_fd_sc_hd__inv_2
+xinvp2 D2 VSSD VSSD VDDD VDDD inp2 sky130_fd_sc_hd__inv_2
+xinvp3 D3 VSSD VSSD VDDD VDDD inp3 sky130_fd_sc_hd__inv_2
+xinvp4 D4 VSSD VSSD VDDD VDDD inp4 sky130_fd_sc_hd__inv_2
+xinvp5 D5 VSSD VSSD VDDD VDDD inp5 sky130_fd_sc_hd__inv_2
+xinvp6 D6 VSSD VSSD VDDD VDDD inp6 sky130_fd_sc_hd__inv_2
+xinvp7 D7 VSSD VSSD VDDD VDDD inp7 sky130_fd_sc_hd__inv_2
+xinvp8 D8 VSSD VSSD VDDD VDDD inp8 sky130_fd_sc_hd__inv_2
+xinvp9 D9 VSSD VSSD VDDD VDDD inp9 sky130_fd_sc_hd__inv_2
+xinvp10 D10 VSSD VSSD VDDD VDDD inp10 sky130_fd_sc_hd__inv_2
+xinvp11 D11 VSSD VSSD VDDD VDDD inp11 sky130_fd_sc_hd__inv_2
+xinvp12 D12 VSSD VSSD VDDD VDDD inp12 sky130_fd_sc_hd__inv_2
+xbufn1 D1 VSSD VSSD VDDD VDDD inn1 sky130_fd_sc_hd__buf_2
+xbufn2 D2 VSSD VSSD VDDD VDDD inn2 sky130_fd_sc_hd__buf_2
+xbufn3 D3 VSSD VSSD VDDD VDDD inn3 sky130_fd_sc_hd__buf_2
+xbufn4 D4 VSSD VSSD VDDD VDDD inn4 sky130_fd_sc_hd__buf_2
+xbufn5 D5 VSSD VSSD VDDD VDDD inn5 sky130_fd_sc_hd__buf_2
+xbufn6 D6 VSSD VSSD VDDD VDDD inn6 sky130_fd_sc_hd__buf_2
+xbufn7 D7 VSSD VSSD VDDD VDDD inn7 sky130_fd_sc_hd__buf_2
+xbufn8 D8 VSSD VSSD VDDD VDDD inn8 sky130_fd_sc_hd__buf_2
+xbufn9 D9 VSSD VSSD VDDD VDDD inn9 sky130_fd_sc_hd__buf_2
+xbufn10 D10 VSSD VSSD VDDD VDDD inn10 sky130_fd_sc_hd__buf_2
+xbufn11 D11 VSSD VSSD VDDD VDDD inn11 sky130_fd_sc_hd__buf_2
+xbufn12 D12 VSSD VSSD VDDD VDDD inn12 sky130_fd_sc_hd__buf_2
+
+* sampling
+xswp VINP topp sample_a VDDA VSSA bootstrap_switch
+xswn VINN topn sample_a VDDA VSSA bootstrap_switch
+xcalp VCM topp cal_a VDDA VSSA cal_switch
+xcaln VCM topn cal_a VDDA VSSA cal_switch
+
+* dac
+xdrvp inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inp9 inp10 inp11 inp12
++ botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 botp11 botp12 VREF VSSA cdac_driver
+xdrvn inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 inn9 inn10 inn11 inn12
++ botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 botn11 botn12 VREF VSSA cdac_driver
+xarrayp topp botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 botp11 botp12 VSSA cdac_array
+xarrayn topn botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 botn11 botn12 VSSA cdac_array
+
+* comparator
+xbias ibias pd_a VDDA VSSA bias
+xpreamp topp topn prep pren ibias VDDA VSSA preamp
+xlatch prep pren latch_a outp outn VDDA VSSA strongarm
+xcomp_buf outp VSSD VSSD VDDD VDDD COMP sky130_fd_sc_hd__buf_1
+* keeps the latch outputs equally loaded
+xdummy_buf outn VSSD VSSD VDDD VDDD dummy sky130_fd_sc_hd__buf_1
+.ends majra_core

@@ -1,0 +1,84 @@
+"""Back-to-back conversions of the whole converter, with the logic in d_cosim."""
+
+import re
+
+import numpy as np
+
+from .stimulus import pwl
+
+COSIM = "build/majra_cosim.vvp"
+HARNESS = "benches/logic_harness.spice"
+PERIOD = 125e-9
+CONVERSION = 16 * PERIOD
+RESET_RELEASE = 60e-9
+FIRST_TRACK = 8 * PERIOD
+INPUT_DELAY = 10e-9
+SETTLED_BEFORE_SAMPLE = 250e-9
+
+
+def coefficient_hex(coefficients):
+    return "".join(f"{round(4 * value):03x}" for value in coefficients)
+
+
+def track_starts(count):
+    return [FIRST_TRACK + index * CONVERSION for index in range(count)]
+
+
+def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients):
+    starts = track_starts(len(inputs))
+    stop = starts[-1] + CONVERSION + 2 * PERIOD
+    positive = pwl([(start + INPUT_DELAY, vcm + volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm + inputs[0] / 2)
+    negative = pwl([(start + INPUT_DELAY, vcm - volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm - inputs[0] / 2)
+    lines = ["majra conversions", f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"', f'.include "{core}"',
+             f'.include "{root / HARNESS}"', "",
+             '.model logic d_cosim simulation="ivlng" delay=0.35n',
+             f'+ sim_args=["majra_cosim.vvp" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]', "",
+             "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
+             "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
+             "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100",
+             f"vinp inp_source 0 pwl({positive})", "rinp inp_source inp 100",
+             f"vinn inn_source 0 pwl({negative})", "rinn inn_source inn 100",
+             f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clock_source clk 50",
+             "cclock clk 0 10f",
+             f"vreset reset_source 0 pwl({pwl([(RESET_RELEASE, vdd)], 0)})", "rreset reset_source rst_n 50", "creset rst_n 0 10f",
+             "vpd pd_source 0 0", "rpd pd_source pd 50", "cpd pd 0 10f",
+             f"vstart start_source 0 {vdd}", "rstart start_source start 50", "cstart start 0 10f", "",
+             "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal_sample latch_en",
+             "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
+             ".save v(sample) v(valid) i(vvdda) i(vvref)", ".control", f"tran 0.5n {stop:.6g}"]
+    for index in range(len(inputs)):
+        lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
+                  f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
+    lines += [f"meas tran ivdda avg i(vvdda) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
+              f"meas tran ivref avg i(vvref) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts
+
+
+def names(count):
+    return ["ivdda", "ivref"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
+
+
+def check_timing(found, starts):
+    """Each input must change while its conversion tracks, and settle well before the sample."""
+    for index, start in enumerate(starts):
+        rise, fall = found[f"sample_rise{index}"], found[f"sample_fall{index}"]
+        change = start + INPUT_DELAY
+        if index and not rise < change < fall - SETTLED_BEFORE_SAMPLE:
+            raise ValueError(f"input {index} changes at {change:.4g} s, outside its tracking from {rise:.4g} to {fall:.4g} s")
+        if abs(rise - start) > PERIOD / 4:
+            raise ValueError(f"conversion {index} tracks from {rise:.4g} s, not near {start:.4g} s")
+
+
+def read_record(text, count):
+    """Codes and decisions, one line a conversion: time in ns, code, decisions MSB first."""
+    rows = [line.split() for line in text.strip().split("\n") if line.strip()]
+    if len(rows) != count:
+        raise ValueError(f"the logic recorded {len(rows)} conversions, not {count}")
+    codes, decisions = [], []
+    for row in rows:
+        if len(row) != 3 or not re.fullmatch(r"\d+", row[1]) or not re.fullmatch(r"[01]{12}", row[2]):
+            raise ValueError(f"unreadable conversion record line: {' '.join(row)}")
+        codes.append(int(row[1]))
+        decisions.append([int(bit) for bit in row[2]])
+    return np.array(codes), np.array(decisions)

@@ -1,0 +1,83 @@
+"""The convert bench: DAC steps, offset and top-plate capacitance at the corner, then nine
+conversions of the whole transistor converter with its logic, back to back at 500 kS/s."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conversion_run, spice, weight_run
+from .linearity import worst_deviation
+from .placement import place, targets
+from .sar import code, raw_code
+from .weights import MID, UNITS
+
+KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
+       "sky130_fd_sc_hd__inv_2"]
+
+
+def coefficients_from_steps(steps, codes=1024):
+    """Coefficients in quarter LSBs that give each decision its share of the measured range."""
+    return [round(4 * codes * step / sum(steps)) / 4 for step in steps]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vref, vcm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "VCM"))
+    root = Path.cwd()
+    kit = folder / "kit_cells.spice"
+    kit.write_text(spice.kit_cells(KIT))
+    core = root / "cells" / "majra_core.spice"
+
+    # dac steps, offset, top-plate capacitance
+    output, _ = spice.run(weight_run.deck(header, netlist, kit, core, vdd, vref, vcm), folder, "weights")
+    found = spice.values(output, weight_run.names())
+    steps = weight_run.steps(found)
+    offset = weight_run.offset(found["flip"])
+    c_total = found["c_both"] / 2
+    coefficients = coefficients_from_steps(steps)
+
+    # inputs at code centres
+    placed = [place(target, steps, offset, coefficients) for target in targets(steps.sum() / 2)]
+    inputs = np.array([volts for volts, _ in placed])
+    expected = [code for _, code in placed]
+
+    # nine conversions
+    link = folder / "majra_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(root / conversion_run.COSIM)
+    (folder / "record.txt").unlink(missing_ok=True)
+    deck, starts = conversion_run.deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
+    output, seconds = spice.run(deck, folder, "conversions")
+    found = spice.values(output, conversion_run.names(len(inputs)))
+    conversion_run.check_timing(found, starts)
+    codes, decisions = conversion_run.read_record((folder / "record.txt").read_text(), len(inputs))
+    if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
+        raise ValueError("the logic's codes differ from the sum of its own decisions")
+    (folder / "cpu.txt").write_text(f"{seconds:.1f} CPU seconds for the run of {len(inputs)} conversions\n")
+
+    # figures
+    swing = steps.sum() / 2
+    figures = {
+        "inl_weights_lsb": worst_deviation(inputs[1:], codes[1:]),
+        "current_ua": -(found["ivdda"] + found["ivref"]) * 1e6,
+        "c_total_ff": c_total * 1e15,
+        "c_parasitic_ff": c_total * (1 - swing / vref) * 1e15,
+        "gain_error_pct": (vref / swing - 1) * 100,
+        "offset_mv": offset * 1e3,
+        "code_miss_lsb": int(np.max(np.abs(codes - np.array(expected)))),
+    }
+    figures |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
+    figures |= {f"code_{index}": value for index, value in enumerate(codes)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, ValueError) as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

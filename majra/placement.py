@@ -1,0 +1,65 @@
+"""Test inputs placed at the centres of unit steps whose codes sit close to an integer."""
+
+import numpy as np
+
+from .sar import decide, raw_code
+from .weights import MID
+
+GRID = 0.02
+SEARCH = 8.0
+TOLERANCE = 0.125 + 1e-9
+
+
+def steps_near(target, steps, offset, span, mid=MID):
+    """The decision intervals of the transfer within span volts of target, as (low, high, decisions)."""
+    grid = np.arange(target - span, target + span, GRID * steps[-1])
+    decisions = decide(grid, steps, offset, mid)
+    changes = np.flatnonzero(np.any(decisions[1:] != decisions[:-1], axis=1))
+    edges = [_edge(grid[i], grid[i + 1], decisions[i], steps, offset, mid) for i in changes]
+    lows = [grid[0], *edges]
+    highs = [*edges, grid[-1]]
+    starts = [0, *(changes + 1)]
+    # the first and last intervals are cut by the grid, so they are never offered
+    return [(low, high, decisions[start]) for low, high, start in zip(lows, highs, starts)][1:-1]
+
+
+def _edge(low, high, below, steps, offset, mid):
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.array_equal(decide(middle, steps, offset, mid)[0], below):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def place(target, steps, offset, coefficients, tolerance=TOLERANCE, mid=MID):
+    """The centre of the step nearest target whose raw code lies within tolerance of an integer.
+
+    The raw code moves on the adder's eighth-LSB grid and the half-LSB term keeps it off the
+    integers when L_12 is an odd number of quarters, so the tolerance is one eighth, not less.
+
+    Only steps at least half a unit wide are taken, so that noise and settling errors of a few
+    percent of a unit cannot move the input to the next step.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if not np.all(np.isfinite(steps)) or np.any(steps <= 0) or not np.isfinite(offset):
+        raise ValueError("steps must be finite and positive, and the offset finite")
+    best = None
+    for low, high, decisions in steps_near(target, steps, offset, SEARCH * steps[-1], mid):
+        if high - low < 0.5 * steps[-1]:
+            continue
+        raw = raw_code(decisions, coefficients, mid)[0]
+        if abs(raw - round(raw)) > tolerance:
+            continue
+        centre = (low + high) / 2
+        if best is None or abs(centre - target) < abs(best[0] - target):
+            best = (centre, int(round(raw)))
+    if best is None:
+        raise ValueError(f"no step near {target:.4f} V has a code within {tolerance} of an integer")
+    return best
+
+
+def targets(full_scale):
+    """The zero input and the eight inputs near (2i - 9)/8 of full scale."""
+    return [0.0] + [(2 * i - 9) / 8 * full_scale for i in range(1, 9)]

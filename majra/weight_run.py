@@ -1,0 +1,94 @@
+"""Differential DAC steps, top-plate capacitance and comparator offset of the core at one corner.
+
+The core is driven straight from bench sources. Its top plates are first tied to VCM and left
+floating, and each bit is raised from the tracking code alone, so every differential step is
+what a trial adds. The comparator is then clocked while both switches track a slow ramp, and
+its offset is where its decision turns.
+"""
+
+import numpy as np
+
+from .stimulus import pwl
+from .weights import MID
+
+PERIOD = 125e-9
+RELEASE = 300e-9
+FIRST_SLOT = 400e-9
+SLOT = 300e-9
+SETTLE = 95e-9
+RAMP_CYCLES = 64
+RAMP_SPAN = 8e-3
+AC_FREQUENCY = 1e5
+
+
+def schedule():
+    """Times of the step slots and of the offset ramp."""
+    ramp_start = FIRST_SLOT + len(MID) * SLOT + 200e-9
+    return {"slots": [FIRST_SLOT + k * SLOT for k in range(len(MID))], "sample": ramp_start - 200e-9,
+            "ramp_start": ramp_start, "ramp_stop": ramp_start + RAMP_CYCLES * PERIOD}
+
+
+def deck(header, netlist, kit, core, vdd, vref, vcm):
+    times = schedule()
+    lines = ["majra dac steps and comparator offset", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{kit}"', f'.include "{core}"', "",
+             "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
+             "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
+             "vvcm vcm_source 0 dc {vcm} ac 1", "rvcm vcm_source vcm 100",
+             f"vpd pd 0 0"]
+
+    # inputs: a slow differential ramp once the steps are done
+    start, stop = times["ramp_start"], times["ramp_stop"]
+    lines += [f"vinp inp_source 0 pwl(0 {{vcm-{RAMP_SPAN / 2}}} {start:.6g} {{vcm-{RAMP_SPAN / 2}}} {stop:.6g} {{vcm+{RAMP_SPAN / 2}}})",
+              f"vinn inn_source 0 pwl(0 {{vcm+{RAMP_SPAN / 2}}} {start:.6g} {{vcm+{RAMP_SPAN / 2}}} {stop:.6g} {{vcm-{RAMP_SPAN / 2}}})",
+              "rinp inp_source inp 100", "rinn inn_source inn 100"]
+
+    # controls
+    lines.append(f"vcal cal 0 pwl({pwl([(RELEASE, 0)], vdd)})")
+    lines.append(f"vsample sample 0 pwl({pwl([(times['sample'], vdd)], 0)})")
+    lines.append(f"vlatch latch_source 0 pulse(0 {vdd} {start:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})")
+    lines.append("rlatch latch_source latch 50")
+    for k, slot in enumerate(times["slots"]):
+        mid = vdd * MID[k]
+        events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
+        lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
+
+    lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal latch",
+              "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core", "",
+              ".save v(xcore.topp) v(xcore.topn) v(comp) i(vvcm)", ".control"]
+
+    # top-plate capacitance: both plates held at VCM by the cal switches at the operating point
+    lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+              f"let c_both = abs(imag(i(vvcm))) / (2 * pi * {AC_FREQUENCY:g})",
+              "print c_both", f"tran 0.2n {stop + 20e-9:.6g}"]
+    for k, slot in enumerate(times["slots"]):
+        for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
+            lines.append(f"meas tran step{k + 1}_{label} find v(xcore.topp,xcore.topn) at={time:.6g}")
+    lines += [f"meas tran flip when v(comp)={vdd / 2} rise=1 from={start:.6g}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def names():
+    return ["c_both", "flip"] + [f"step{k + 1}_{label}" for k in range(len(MID)) for label in ("low", "high")]
+
+
+def steps(found):
+    """Differential step of each bit in volts, MSB first."""
+    return np.array([found[f"step{k + 1}_high"] - found[f"step{k + 1}_low"] for k in range(len(MID))])
+
+
+def offset(flip):
+    """Input-referred offset from the time of the comparator's first turn to 1 on the ramp.
+
+    The decision that turned was made at the latch edge before the flip, and the one before it
+    did not turn, so the threshold lies half a ramp step below that edge's input.
+    """
+    times = schedule()
+    start, stop = times["ramp_start"], times["ramp_stop"]
+    if not start < flip <= stop + PERIOD:
+        raise ValueError(f"the comparator turned at {flip:.4g} s, outside the ramp")
+    edge = int(np.floor((flip - start) / PERIOD))
+    if edge < 1:
+        raise ValueError("the comparator decided 1 at the first edge, so its offset lies below the ramp")
+    per_edge = 2 * RAMP_SPAN / RAMP_CYCLES
+    return -RAMP_SPAN + per_edge * edge - per_edge / 2

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from majra import weight_run
+from majra.linearity import endpoint_deviation, worst_deviation
+from majra.placement import place, targets
+from majra.sar import code, decide, raw_code
+from majra.spice import SimulationFailed, values
+from majra.stimulus import pwl
+from majra.weights import WEIGHTS, design_coefficients
+
+UNIT = 2 * 1.8 / 1312
+STEPS = np.array(WEIGHTS) * UNIT
+COEFFICIENTS = design_coefficients(WEIGHTS)
+
+
+# placement
+
+def test_placed_inputs_convert_to_their_codes_near_an_integer():
+    for target in targets(1.8 * 1296 / 1312):
+        centre, expected = place(target, STEPS, 0.0, COEFFICIENTS)
+        raw = raw_code(decide(centre, STEPS), COEFFICIENTS)[0]
+        assert abs(raw - expected) <= 0.125 + 1e-9
+        assert code(raw) == expected
+        assert abs(centre - target) < 3 * UNIT
+
+
+def test_placed_input_sits_mid_step():
+    centre, _ = place(0.3, STEPS, 0.0, COEFFICIENTS)
+    here = decide(centre, STEPS)[0]
+    assert np.array_equal(decide(centre - 0.45 * UNIT, STEPS)[0], here)
+    assert np.array_equal(decide(centre + 0.45 * UNIT, STEPS)[0], here)
+
+
+def test_offset_moves_the_placement_with_its_sign():
+    plain, code_plain = place(0.3, STEPS, 0.0, COEFFICIENTS)
+    shifted, code_shifted = place(0.3 + 2 * UNIT, STEPS, 2 * UNIT, COEFFICIENTS)
+    assert shifted - plain == pytest.approx(2 * UNIT, abs=1e-6)
+    assert code_shifted == code_plain
+
+
+def test_doubled_steps_halve_the_code_slope():
+    _, near = place(0.5, STEPS, 0.0, COEFFICIENTS)
+    _, wide = place(0.5, 2 * STEPS, 0.0, COEFFICIENTS)
+    assert near - 512 == pytest.approx(2 * (wide - 512), abs=2)
+
+
+def test_targets_are_symmetric_eighths():
+    found = targets(1.0)
+    assert found[0] == 0.0
+    assert found[1:] == pytest.approx([-7 / 8, -5 / 8, -3 / 8, -1 / 8, 1 / 8, 3 / 8, 5 / 8, 7 / 8])
+
+
+@pytest.mark.parametrize("steps, offset", [(-STEPS, 0.0), (STEPS * np.nan, 0.0), (STEPS, np.nan), (STEPS[:11], 0.0)])
+def test_placement_refuses_garbled_input(steps, offset):
+    with pytest.raises(ValueError):
+        place(0.1, steps, offset, COEFFICIENTS)
+
+
+# end-point deviation
+
+def test_straight_codes_deviate_nowhere():
+    inputs = np.linspace(-1, 1, 8)
+    assert worst_deviation(inputs, 512 + 400 * inputs) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_known_bow():
+    inputs = np.linspace(-1, 1, 8)
+    codes = 512 + 400 * inputs + 2.0 * (1 - inputs ** 2)
+    deviation = endpoint_deviation(inputs, codes)
+    assert deviation[0] == pytest.approx(0.0) and deviation[-1] == pytest.approx(0.0)
+    assert worst_deviation(inputs, codes) == pytest.approx(2.0 * (1 - (1 / 7) ** 2))
+
+
+def test_deviation_takes_the_sign_of_the_code():
+    inputs = np.linspace(-1, 1, 8)
+    codes = 512 + 400 * inputs
+    codes[3] += 1.5
+    deviation = endpoint_deviation(inputs, codes)
+    assert deviation[3] == pytest.approx(1.5)
+    codes[3] -= 3.0
+    assert endpoint_deviation(inputs, codes)[3] == pytest.approx(-1.5)
+
+
+def test_order_of_inputs_does_not_matter():
+    inputs = np.linspace(-1, 1, 8)
+    codes = 512 + 400 * inputs
+    codes[5] += 0.75
+    codes[2] -= 1.25
+    order = np.array([7, 0, 5, 2, 6, 1, 4, 3])
+    assert worst_deviation(inputs[order], codes[order]) == pytest.approx(1.25)
+    codes[5] += 1.0
+    assert worst_deviation(inputs[order][::-1], codes[order][::-1]) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("inputs, codes", [([0, 1], [0, 1]), ([0, 1, 2], [0, 1]), ([0, 1, np.nan], [0, 1, 2]),
+                                           ([1, 1, 1], [0, 1, 2]), ([0, 1, 2], [5, 5, 5])])
+def test_deviation_refuses_garbled_input(inputs, codes):
+    with pytest.raises(ValueError):
+        endpoint_deviation(inputs, codes)
+
+
+# offset from the ramp
+
+def test_offset_of_a_flip_mid_ramp():
+    times = weight_run.schedule()
+    per_edge = 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES
+    flip = times["ramp_start"] + 40 * weight_run.PERIOD + 3e-9
+    assert weight_run.offset(flip) == pytest.approx(-weight_run.RAMP_SPAN + 39.5 * per_edge)
+
+
+def test_later_flip_means_higher_offset():
+    times = weight_run.schedule()
+    early = weight_run.offset(times["ramp_start"] + 10 * weight_run.PERIOD + 2e-9)
+    late = weight_run.offset(times["ramp_start"] + 50 * weight_run.PERIOD + 2e-9)
+    assert late - early == pytest.approx(40 * 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES)
+
+
+@pytest.mark.parametrize("cycles", [0.02, -1, weight_run.RAMP_CYCLES + 2])
+def test_offset_outside_the_ramp_fails(cycles):
+    times = weight_run.schedule()
+    with pytest.raises(ValueError):
+        weight_run.offset(times["ramp_start"] + cycles * weight_run.PERIOD)
+
+
+def test_steps_are_high_less_low():
+    found = {f"step{k}_{side}": (k * 0.01 if side == "high" else -0.5) for k in range(1, 13) for side in ("low", "high")}
+    assert weight_run.steps(found)[0] == pytest.approx(0.51)
+    assert weight_run.steps(found)[-1] == pytest.approx(0.62)
+
+
+# stimulus and ngspice output
+
+def test_pwl_edges():
+    assert pwl([(1e-6, 1.8)], 0) == "0 0 1e-06 0 1.001e-06 1.8"
+    assert pwl([(1e-6, 0)], 0) == "0 0"
+
+
+def test_pwl_refuses_overlapping_edges():
+    with pytest.raises(ValueError):
+        pwl([(1e-9, 1.0), (1.5e-9, 0.0)], 0)
+
+
+def test_values_reads_each_name_once():
+    output = "noise\nflip                =  4.2345e-06 targ= 4.23e-06 trig= 0\nc_both = 2.34e-11\n"
+    assert values(output, ["flip", "c_both"]) == {"flip": 4.2345e-06, "c_both": 2.34e-11}
+
+
+@pytest.mark.parametrize("output", ["flip = 1\n", "flip = 1\nc_both = 2\nc_both = 3\n", "flip = 1\nc_both = nan\n"])
+def test_values_refuses_missing_or_repeated(output):
+    with pytest.raises(SimulationFailed):
+        values(output, ["flip", "c_both"])
