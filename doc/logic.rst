@@ -1,0 +1,215 @@
+Conversion logic
+================
+
+The conversion logic sequences tracking, the twelve decisions, calibration
+mode, power-down and wake, and forms the output code from the decisions. It is
+synthesisable SystemVerilog in three files. ``rtl/majra_ctrl.sv`` holds every
+register, ``rtl/majra_sum.sv`` is the combinational weighted sum, and
+``rtl/majra_logic.sv`` is the top for synthesis. ``rtl/majra_cosim.sv`` wraps
+the top for ngspice's ``d_cosim``.
+
+Ports
+-----
+
+=============== ====== ==========================================================
+Port            Dir    Function
+=============== ====== ==========================================================
+clk             in     8 MHz clock
+rst_n           in     Asynchronous reset, active low
+pd              in     Power-down, active high, acts without the clock
+start           in     Begins a conversion, back-to-back while high
+cal             in     Calibration mode for the conversion that begins
+cal_level[11:0] in     DAC code sampled in calibration mode
+coef[143:0]     in     Twelve coefficients, L_1 in coef[143:132], L_12 in coef[11:0]
+comp            in     Comparator output, high when the P top plate is above the N
+                       top plate (the trial was too large)
+dac[11:0]       out    P-side bottom-plate bits, dac[11] is the weight of 568 units
+sample          out    Bootstrapped switches on
+cal_sample      out    Calibration switches on
+latch_en        out    Comparator clock, high in the first half of each decision cycle
+code[9:0]       out    Offset-binary result
+valid           out    One-cycle strobe with each code
+busy            out    High from the start of tracking to the code
+decisions[11:0] out    Decisions of the last conversion, decision 1 in bit 11
+=============== ====== ==========================================================
+
+The N side of the DAC takes the complement of ``dac`` in the analog part.
+Each coefficient is an unsigned 12-bit number in output LSBs with two
+fractional bits, so the design value of L_1 (448.75) is stored as 1795.
+
+Conversion
+----------
+
+A conversion takes 16 cycles of 125 ns. Every DAC bit is a falling-edge
+register and every other output is a rising-edge register, except
+``latch_en``, which is ``clk`` gated by a falling-edge register and so has no
+glitch. During tracking the DAC holds the mid code m (``12'b1000_1010_0110``,
+the weights 568, 57, 18, 3 and 2, exactly half of the 1296 units).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - Tracking begins, and cal and cal_level are taken
+     - In calibration mode the DAC takes cal_level
+   * - 1, 2
+     - Tracking
+     -
+   * - 3
+     - The switches open
+     - The DAC takes the first trial, the MSB alone
+   * - 3 + k, k = 1 to 11
+     - The comparator latches decision k
+     - d_k = not comp is registered, bit k is kept or reset, and bit k + 1 is raised
+   * - 15
+     - The comparator latches decision 12
+     - d_12 is registered and the DAC returns to m
+   * - 16, the next 0
+     - code, decisions and valid are registered, and start is sampled for the next conversion
+     -
+
+With ``start`` held high the next conversion tracks from the edge that
+registers the code, which gives 500 kS/s. In calibration mode ``sample`` stays
+low and ``cal_sample`` is high for the three tracking cycles instead. The level
+code reaches the DAC at the falling edge of cycle 0, half a cycle after the
+calibration switches close, because the DAC bits change only on falling edges.
+It has 312.5 ns to settle before the switches open. The conversion then
+proceeds exactly as a normal one.
+
+Output code
+-----------
+
+The code is
+
+   CODE = 512 + sum over k of L_k (m_k - d_k) - L_12 / 2,
+
+rounded to the nearest integer, with halves rounded up, and clamped to 0 to
+1023. The adder works in eighths of an LSB so that the half-coefficient term is
+exact. The term moves a zero input off the exact comparator tie that the mid
+code gives at decision 11, so both outcomes of that tie give 512 with the
+design coefficients. The design coefficients give 1023.375 with every decision
+reset and -0.375 with every decision kept, so the extreme decisions reach
+1023 and 0 by rounding, and coefficients above design reach them by the clamp.
+
+Mode changes
+------------
+
+``pd`` and ``rst_n`` are combined into one asynchronous clear of a two-stage
+synchroniser, whose output is the asynchronous reset of every other register.
+Assertion therefore acts at once, without the clock, and release is
+synchronous. The two synchroniser stages count as the first two of the five
+wake cycles, which are the bias start-up allowance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Case
+     - Defined behaviour
+     - Testbench
+   * - pd asserted
+     - Every register is cleared at once, with or without a clock. sample, cal_sample, latch_en, valid and busy go low, the DAC goes to m, and code and decisions go to zero. A conversion in flight is abandoned and gives no valid.
+     - tb_powerdown
+   * - pd released
+     - Tracking begins five full cycles (625 ns) after the first rising edge that sees the release, and the switches open three cycles later. A release just before a rising edge with start high therefore samples 1 us after the release.
+     - tb_powerdown
+   * - Short pd pulse between two edges
+     - The same as a long one, including the full wake count.
+     - tb_powerdown
+   * - pd raised and lowered while clk is stopped
+     - The logic is held cleared, and the full wake count starts at the first rising edge once the clock runs. latch_en falls even if the clock stopped high.
+     - tb_powerdown
+   * - rst_n low
+     - The same clear as pd, after which every output is known, with or without a clock. Release is followed by the wake count.
+     - tb_reset
+   * - start
+     - Sampled only at the end of the wake count, at every edge while idle, and at the edge that ends cycle 15. Lowering it inside a conversion lets the conversion finish, and a pulse inside a conversion is not seen.
+     - tb_start
+   * - cal and cal_level
+     - Taken at the edge that begins a conversion and held for it. A change inside a conversion affects only the next one.
+     - tb_calibration
+   * - Zero input
+     - Decisions follow m up to an exact tie at decision 11. Either outcome gives code 512.
+     - tb_convert, tb_sum, tb_calibration
+   * - Extreme decisions
+     - Every decision reset gives 1023 and every decision kept gives 0, with design coefficients and with coefficients up to the largest that the pins hold.
+     - tb_convert, tb_sum
+
+Cosimulation
+------------
+
+``majra_cosim`` has one input and one output vector, because Verilator's
+``vlnggen`` reorders ports. ngspice's Icarus shim (``ivlng``) carries at most
+32 bits a port, so the coefficients come in as a plusarg and the decisions,
+which do not fit in the output vector, can be written to a record file. The
+first node of each ``d_cosim`` port list is the vector's most significant bit.
+
+======= ============ ======= ============
+Input   Signal       Output  Signal
+======= ============ ======= ============
+17      clk          26      sample
+16      rst_n        25      cal_sample
+15      pd           24      latch_en
+14      start        23:12   dac[11:0]
+13      cal          11      busy
+12      comp         10      valid
+11:0    cal_level    9:0     code[9:0]
+======= ============ ======= ============
+
+============== ===========================================================================
+Plusarg        Meaning
+============== ===========================================================================
++coef+HEX      Required. coef[143:0] as 36 hex digits, L_1 first. Without it the logic
+               stops at time zero with a FATAL message and its outputs stay low.
++record+FILE   Optional. One line per code with the time in ns, the code and the
+               decisions, decision 1 first.
+============== ===========================================================================
+
+``make cosim`` compiles the wrapper with Icarus into
+``build/majra_cosim.vvp``. A deck loads it with a model line such as::
+
+   .model logic d_cosim simulation="ivlng" delay=0.35n
+   + sim_args=["build/majra_cosim.vvp" "+coef+7033f023613f0b4065039020013009006003"]
+
+The value is the design coefficient set. ngspice reads ``name=value`` inside
+``sim_args`` as a parameter expression, so the plusargs use ``+`` as the
+separator. ``d_cosim`` finds ``ivlng.so`` and ``ivlng.vpi`` in ngspice's library
+directory (``/usr/local/lib/ngspice`` here), and the shim loads ``libvvp.so``
+from the same place. Icarus needs the wrapper's ``timescale``.
+
+Every bridge into the logic must have a single threshold (``in_low`` equal to
+``in_high``). A band between the two reaches the logic as x, and Verilog counts
+a 0-x-1 clock edge as two rising edges, so the logic would run at twice the
+clock rate. The ``delay`` of ``d_cosim`` applies to every output and stands for
+a flip-flop's clock-to-output delay. The bridges' own delays and edges default
+to 1 ns and must be set to what the real cells do.
+
+Verification
+------------
+
+``make test`` runs ``tests/test_logic.py``, which compiles each testbench in
+``tests/logic`` with ``iverilog -g2012`` and fails on any compiler message, a
+FAIL or UNKNOWN line, or a missing PASS line. Each testbench drives the top
+with a behavioural comparator that resets a trial above the level held at
+sampling. Every conversion is checked twice a cycle against the timing above,
+and every output is checked for x and z at each clock and control edge.
+
+============== ================================================================================
+Testbench      Covers
+============== ================================================================================
+tb_convert     Eight back-to-back conversions, including both tie outcomes and the extremes
+tb_sum         The adder alone: the tie, rounding and clamping, and 4000 random cases
+tb_reset       Known outputs right after reset, with and without a clock, and the wake count
+tb_powerdown   Power-down in a conversion, a short pulse, and pd with the clock stopped
+tb_start       Idle with start low, start lowered or pulsed inside a conversion, start in wake
+tb_calibration Calibration conversions and changes of cal and cal_level inside conversions
+============== ================================================================================
+
+``tests/logic/cosim_smoke.sp`` runs the wrapper in ``d_cosim`` with real
+bridges for one conversion after power-down release, with a behavioural
+comparator in the deck, and ``tests/test_logic.py`` checks its timing, code and
+record against the same trial-and-reset reference.

@@ -1,0 +1,125 @@
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from majra.weights import MID, WEIGHTS, design_coefficients
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCH_DIR = ROOT / "tests" / "logic"
+RTL = [ROOT / "rtl" / name for name in ("majra_ctrl.sv", "majra_sum.sv", "majra_logic.sv")]
+BENCHES = sorted(BENCH_DIR.glob("tb_*.sv"))
+SMOKE_DECK = BENCH_DIR / "cosim_smoke.sp"
+SMOKE_RECORD = ROOT / "build" / "cosim_smoke_record.txt"
+PERIOD_NS = 125.0
+
+
+def coefficient_hex(coefficients):
+    return "".join(f"{round(4 * value):03x}" for value in coefficients)
+
+
+def sar_decisions(level, weights=WEIGHTS):
+    """Trial-and-reset decisions, MSB first, for a balance point in DAC units."""
+    kept, decisions = 0, []
+    for weight in weights:
+        decisions.append(int(kept + weight <= level))
+        kept += weight * decisions[-1]
+    return decisions
+
+
+def output_code(decisions, coefficients):
+    total = 512 + sum(value * (mid - decision)
+                      for value, mid, decision in zip(coefficients, MID, decisions))
+    total -= coefficients[-1] / 2
+    return min(max(math.floor(total + 0.5), 0), 1023)
+
+
+def figures(log):
+    return {name: float(value)
+            for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.MULTILINE)}
+
+
+def test_benches_found():
+    assert len(BENCHES) >= 6
+
+
+@pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)
+def test_bench(bench, tmp_path):
+    image = tmp_path / f"{bench.stem}.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(BENCH_DIR), "-s", bench.stem, "-o", str(image),
+         str(bench), *map(str, RTL)],
+        capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    assert not (compiled.stdout + compiled.stderr).strip(), compiled.stdout + compiled.stderr
+
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                         cwd=tmp_path, timeout=300)
+    lines = (run.stdout + run.stderr).splitlines()
+    assert run.returncode == 0, "\n".join(lines)
+    failures = [line for line in lines
+                if line.startswith(("FAIL", "UNKNOWN", "ERROR", "FATAL", "WARNING"))]
+    assert not failures, "\n".join(failures)
+    assert lines.count("PASS") == 1, "\n".join(lines)
+
+
+def test_constants_follow_the_weights():
+    mid = "".join(map(str, MID))
+    for name in ("majra_ctrl.sv", "majra_sum.sv"):
+        text = (ROOT / "rtl" / name).read_text()
+        assert f"MID = 12'b{mid[:4]}_{mid[4:8]}_{mid[8:]}" in text, name
+
+    design = coefficient_hex(design_coefficients(WEIGHTS))
+    assert f"144'h{design}" in (BENCH_DIR / "harness.svh").read_text()
+    assert f"+coef+{design}" in SMOKE_DECK.read_text()
+
+
+def test_sar_reference():
+    assert sar_decisions(648) == MID[:11] + [0]
+    assert output_code(sar_decisions(648), design_coefficients(WEIGHTS)) == 512
+    assert output_code([0] * 12, design_coefficients(WEIGHTS)) == 1023
+    assert output_code([1] * 12, design_coefficients(WEIGHTS)) == 0
+
+
+def test_cosim_smoke():
+    subprocess.run(["make", "-s", "cosim"], cwd=ROOT, check=True)
+    SMOKE_RECORD.unlink(missing_ok=True)
+    run = subprocess.run(["ngspice", "-b", str(SMOKE_DECK.relative_to(ROOT))], cwd=ROOT,
+                         capture_output=True, text=True, timeout=300)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not re.search(r"error|fatal|failed", log, re.IGNORECASE), log
+
+    level = float(re.search(r"^\.param level = (\S+)", SMOKE_DECK.read_text(), re.MULTILINE)[1])
+    decisions = sar_decisions(level)
+    code = output_code(decisions, design_coefficients(WEIGHTS))
+    found = {name: value * 1e9 if name not in ("first_trial_units", "code_value", "cal_sample_peak")
+             else value for name, value in figures(log).items()}
+
+    # wake, tracking and sampling
+    assert 0 < found["first_edge"] - found["pd_release"] < 2
+    assert found["track_start"] - found["first_edge"] == pytest.approx(5 * PERIOD_NS, abs=1)
+    assert found["sampled"] - found["pd_release"] == pytest.approx(1000, abs=2)
+    assert found["sampled"] - found["track_start"] == pytest.approx(3 * PERIOD_NS, abs=0.2)
+    assert found["cal_sample_peak"] < 0.1
+
+    # trials and decisions
+    assert found["first_trial"] - found["sampled"] == pytest.approx(PERIOD_NS / 2, abs=0.5)
+    assert found["first_trial_units"] == pytest.approx(WEIGHTS[0], abs=0.5)
+    assert found["first_latch"] - found["sampled"] == pytest.approx(PERIOD_NS, abs=0.5)
+    assert found["last_latch"] - found["first_latch"] == pytest.approx(11 * PERIOD_NS, abs=0.5)
+
+    # code
+    assert found["valid_rise"] - found["track_start"] == pytest.approx(16 * PERIOD_NS, abs=0.5)
+    assert found["valid_fall"] - found["valid_rise"] == pytest.approx(PERIOD_NS, abs=0.5)
+    assert found["busy_fall"] == pytest.approx(found["valid_rise"], abs=0.5)
+    assert found["code_value"] == pytest.approx(code, abs=0.01)
+
+    records = SMOKE_RECORD.read_text().split("\n")
+    assert records[-1] == "" and len(records) == 2, records
+    time, recorded_code, recorded_decisions = records[0].split()
+    assert float(time) == pytest.approx(found["valid_rise"], abs=1)
+    assert int(recorded_code) == code
+    assert recorded_decisions == "".join(map(str, decisions))
