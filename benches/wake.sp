@@ -25,14 +25,15 @@ rinp inp_source inp 100
 vinn inn_source 0 {vcm - vin/2}
 rinn inn_source inn 100
 
-* controls, power-down released 30 ns after a rising clock edge
+* controls, power-down released 2 ns before a rising clock edge so that the
+* wake count starts at once
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 cclock clk 0 10f
 vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
 rreset reset_source rst_n 50
 creset rst_n 0 10f
-vpd pd_source 0 pwl(0 {vdd} {release + 30n} {vdd} {release + 31n} 0)
+vpd pd_source 0 pwl(0 {vdd} {release - 2n} {vdd} {release - 1n} 0)
 rpd pd_source pd 50
 cpd pd 0 10f
 vstart start_source 0 {vdd}
@@ -50,13 +51,13 @@ bcode code 0 v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*
 .tran 0.5n {release + 6.5u}
 
 * power-down current, settled
-.meas tran ipd_dda avg i(vvdda) from=1u to={release}
-.meas tran ipd_ref avg i(vvref) from=1u to={release}
+.meas tran ipd_dda avg i(vvdda) from=1u to={release - 10n}
+.meas tran ipd_ref avg i(vvref) from=1u to={release - 10n}
 .meas tran pd_current_ua param='-(ipd_dda + ipd_ref) * 1e6'
 
 * first conversion after release against the third
 .meas tran sampled when v(sample)=0.9 fall=1
-.meas tran sample_after_release_ns param='(sampled - release - 30.5n) * 1e9'
+.meas tran sample_after_release_ns param='(sampled - release + 1.5n) * 1e9'
 .meas tran wake_code find v(code) when v(valid)=0.9 fall=1
 .meas tran steady_code find v(code) when v(valid)=0.9 fall=3
 .meas tran error_lsb param='abs(wake_code - steady_code)'
@@ -64,6 +65,6 @@ bcode code 0 v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*
 * preamp tail gate within 1 mV of its final level
 .meas tran ibias_final find v(xcore.ibias) at={release + 6.4u}
 .meas tran bias_settled when v(xcore.ibias)='ibias_final - 1m' rise=1 from={release}
-.meas tran bias_settle_ns param='(bias_settled - release - 30.5n) * 1e9'
+.meas tran bias_settle_ns param='(bias_settled - release + 1.5n) * 1e9'
 
 .end

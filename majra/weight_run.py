@@ -16,9 +16,10 @@ RELEASE = 300e-9
 FIRST_SLOT = 400e-9
 SLOT = 300e-9
 SETTLE = 95e-9
-RAMP_CYCLES = 64
-RAMP_SPAN = 8e-3
+RAMP_CYCLES = 32
+RAMP_SPAN = 6e-3
 AC_FREQUENCY = 1e5
+STEP = 2e-9
 
 
 def schedule():
@@ -60,21 +61,25 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     # top-plate capacitance: both plates held at VCM by the cal switches at the operating point
     lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
               f"let c_both = abs(imag(i(vvcm))) / (2 * pi * {AC_FREQUENCY:g})",
-              "print c_both", f"tran 0.2n {stop + 20e-9:.6g}"]
+              "print c_both", f"tran {STEP:g} {stop + 20e-9:.6g}"]
     for k, slot in enumerate(times["slots"]):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
-            lines.append(f"meas tran step{k + 1}_{label} find v(xcore.topp,xcore.topn) at={time:.6g}")
+            for side in ("p", "n"):
+                lines.append(f"meas tran step{k + 1}_{side}_{label} find v(xcore.top{side}) at={time:.6g}")
     lines += [f"meas tran flip when v(comp)={vdd / 2} rise=1 from={start:.6g}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def names():
-    return ["c_both", "flip"] + [f"step{k + 1}_{label}" for k in range(len(MID)) for label in ("low", "high")]
+    return ["c_both", "flip"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID)) for side in "pn" for label in ("low", "high")]
 
 
 def steps(found):
     """Differential step of each bit in volts, MSB first."""
-    return np.array([found[f"step{k + 1}_high"] - found[f"step{k + 1}_low"] for k in range(len(MID))])
+    def difference(k, label):
+        return found[f"step{k + 1}_p_{label}"] - found[f"step{k + 1}_n_{label}"]
+
+    return np.array([difference(k, "high") - difference(k, "low") for k in range(len(MID))])
 
 
 def offset(flip):

@@ -105,15 +105,15 @@ def test_deviation_refuses_garbled_input(inputs, codes):
 def test_offset_of_a_flip_mid_ramp():
     times = weight_run.schedule()
     per_edge = 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES
-    flip = times["ramp_start"] + 40 * weight_run.PERIOD + 3e-9
-    assert weight_run.offset(flip) == pytest.approx(-weight_run.RAMP_SPAN + 39.5 * per_edge)
+    flip = times["ramp_start"] + 20 * weight_run.PERIOD + 3e-9
+    assert weight_run.offset(flip) == pytest.approx(-weight_run.RAMP_SPAN + 19.5 * per_edge)
 
 
 def test_later_flip_means_higher_offset():
     times = weight_run.schedule()
-    early = weight_run.offset(times["ramp_start"] + 10 * weight_run.PERIOD + 2e-9)
-    late = weight_run.offset(times["ramp_start"] + 50 * weight_run.PERIOD + 2e-9)
-    assert late - early == pytest.approx(40 * 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES)
+    early = weight_run.offset(times["ramp_start"] + 5 * weight_run.PERIOD + 2e-9)
+    late = weight_run.offset(times["ramp_start"] + 25 * weight_run.PERIOD + 2e-9)
+    assert late - early == pytest.approx(20 * 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES)
 
 
 @pytest.mark.parametrize("cycles", [0.02, -1, weight_run.RAMP_CYCLES + 2])
@@ -124,9 +124,13 @@ def test_offset_outside_the_ramp_fails(cycles):
 
 
 def test_steps_are_high_less_low():
-    found = {f"step{k}_{side}": (k * 0.01 if side == "high" else -0.5) for k in range(1, 13) for side in ("low", "high")}
-    assert weight_run.steps(found)[0] == pytest.approx(0.51)
-    assert weight_run.steps(found)[-1] == pytest.approx(0.62)
+    found = {f"step{k}_p_{label}": (0.9 + k * 0.01 if label == "high" else 0.9) for k in range(1, 13) for label in ("low", "high")}
+    found |= {f"step{k}_n_{label}": (0.9 - k * 0.01 if label == "high" else 0.9) for k in range(1, 13) for label in ("low", "high")}
+    found["step3_n_low"] = 0.95
+    steps = weight_run.steps(found)
+    assert steps[0] == pytest.approx(0.02)
+    assert steps[2] == pytest.approx(0.11)
+    assert steps[-1] == pytest.approx(0.24)
 
 
 # stimulus and ngspice output
