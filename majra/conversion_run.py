@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from .stimulus import pwl
+from .stimulus import pwl, timestep_grid
 
 COSIM = "build/majra_cosim.vvp"
 HARNESS = "benches/logic_harness.spice"
@@ -14,6 +14,9 @@ RESET_RELEASE = 60e-9
 FIRST_TRACK = 6 * PERIOD
 INPUT_DELAY = 10e-9
 SETTLED_BEFORE_SAMPLE = 250e-9
+STEP = 2e-9
+# the clock's edge reaches the latch through two bridges, the logic and a kit buffer
+LATCH_WINDOW = (0.6e-9, 2.6e-9)
 
 
 def coefficient_hex(coefficients):
@@ -43,12 +46,14 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              f"vreset reset_source 0 pwl({pwl([(RESET_RELEASE, vdd)], 0)})", "rreset reset_source rst_n 50", "creset rst_n 0 10f",
              "vpd pd_source 0 0", "rpd pd_source pd 50", "cpd pd 0 10f",
              f"vstart start_source 0 {vdd}", "rstart start_source start 50", "cstart start 0 10f", "",
+             *timestep_grid([start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)], LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
-             ".save v(sample) v(valid) i(vvdda) i(vvref)", ".control", f"tran 0.5n {stop:.6g}"]
+             ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
         lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
                   f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
+    lines.append(f"meas tran latch_first when v(xcore.latch_a)={vdd / 2} rise=1")
     lines += [f"meas tran ivdda avg i(vvdda) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivref avg i(vvref) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               "quit", ".endc", ".end"]
@@ -56,7 +61,7 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
 
 
 def names(count):
-    return ["ivdda", "ivref"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
+    return ["ivdda", "ivref", "latch_first"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
 
 
 def check_timing(found, starts):
@@ -68,6 +73,9 @@ def check_timing(found, starts):
             raise ValueError(f"input {index} changes at {change:.4g} s, outside its tracking from {rise:.4g} to {fall:.4g} s")
         if abs(rise - start) > PERIOD / 4:
             raise ValueError(f"conversion {index} tracks from {rise:.4g} s, not near {start:.4g} s")
+    delay = found["latch_first"] - (starts[0] + 4 * PERIOD)
+    if not LATCH_WINDOW[0] < delay < LATCH_WINDOW[1] - 0.5e-9:
+        raise ValueError(f"the latch clock rises {delay * 1e9:.2f} ns after its clock edge, outside the fine-step window")
 
 
 def read_record(text, count):

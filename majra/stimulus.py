@@ -15,3 +15,16 @@ def pwl(events, start):
         points += [(time, level), (time + EDGE, new)]
         level = new
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def timestep_grid(edges, after=(0.2e-9, 1.4e-9), spacing=0.1e-9):
+    """A source that only places breakpoints just after each latch edge.
+
+    With the large steps that keep a conversion affordable, ngspice can cross the StrongARM's
+    whole integration phase in one step and lose the input's sign. Breakpoints every 0.1 ns
+    there keep the step small where the decision is made and nowhere else.
+    """
+    count = int(round((after[1] - after[0]) / spacing)) + 1
+    times = sorted({round(edge + after[0] + index * spacing, 13) for edge in edges for index in range(count)})
+    points = " ".join(f"{time:.6g} 0" for time in times)
+    return [f"vgrid grid 0 pwl(0 0 {points})", "rgrid grid 0 1k"]

@@ -8,7 +8,7 @@ its offset is where its decision turns.
 
 import numpy as np
 
-from .stimulus import pwl
+from .stimulus import pwl, timestep_grid
 from .weights import MID
 
 PERIOD = 125e-9
@@ -54,6 +54,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
         events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
+    lines += timestep_grid([start + edge * PERIOD for edge in range(RAMP_CYCLES)])
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal latch",
               "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core", "",
               ".save v(xcore.topp) v(xcore.topn) v(comp) i(vvcm)", ".control"]

@@ -6,7 +6,7 @@ from majra.linearity import endpoint_deviation, worst_deviation
 from majra.placement import place, targets
 from majra.sar import code, decide, raw_code
 from majra.spice import SimulationFailed, values
-from majra.stimulus import pwl
+from majra.stimulus import pwl, timestep_grid
 from majra.weights import WEIGHTS, design_coefficients
 
 UNIT = 2 * 1.8 / 1312
@@ -154,3 +154,9 @@ def test_values_reads_each_name_once():
 def test_values_refuses_missing_or_repeated(output):
     with pytest.raises(SimulationFailed):
         values(output, ["flip", "c_both"])
+
+
+def test_timestep_grid_covers_each_edge_after_it():
+    line = timestep_grid([1e-6, 2e-6], after=(0.2e-9, 0.5e-9))[0]
+    times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert times == pytest.approx([0, 1.0002e-6, 1.0003e-6, 1.0004e-6, 1.0005e-6, 2.0002e-6, 2.0003e-6, 2.0004e-6, 2.0005e-6])
