@@ -3,7 +3,8 @@ majra wake from power-down
 * The input sits mid-step at typical, so the code of a correct conversion is
 * the same at every corner and any wake error shows as a code step.
 .param vin = 0.5339
-.param release = 3u
+.param sleep = 3u
+.param release = 6u
 
 .include ../cells/majra_core.spice
 .include logic_harness.spice
@@ -25,15 +26,18 @@ rinp inp_source inp 100
 vinn inn_source 0 {vcm - vin/2}
 rinn inn_source inn 100
 
-* controls, power-down released 2 ns before a rising clock edge so that the
-* wake count starts at once
+* controls
+* The converter runs one conversion before power-down, so the top plates hold
+* tracked levels and not the kick that the operating point leaves. Power-down
+* comes during the next tracking and is released 2 ns before a rising clock edge,
+* so that the wake count starts at once.
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 cclock clk 0 10f
 vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
 rreset reset_source rst_n 50
 creset rst_n 0 10f
-vpd pd_source 0 pwl(0 {vdd} {release - 2n} {vdd} {release - 1n} 0)
+vpd pd_source 0 pwl(0 0 {sleep} 0 {sleep + 1n} {vdd} {release - 2n} {vdd} {release - 1n} 0)
 rpd pd_source pd 50
 cpd pd 0 10f
 vstart start_source 0 {vdd}
@@ -48,23 +52,23 @@ bcode code 0 v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*
 + + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
 
 .save v(sample) v(valid) v(code) v(xcore.ibias) i(vvdda) i(vvref)
-.tran 0.5n {release + 6.5u}
+.tran 0.5n {release + 4.8u}
 
 * power-down current, settled
-.meas tran ipd_dda avg i(vvdda) from=1u to={release - 10n}
-.meas tran ipd_ref avg i(vvref) from=1u to={release - 10n}
+.meas tran ipd_dda avg i(vvdda) from={sleep + 1u} to={release - 10n}
+.meas tran ipd_ref avg i(vvref) from={sleep + 1u} to={release - 10n}
 .meas tran pd_current_ua param='-(ipd_dda + ipd_ref) * 1e6'
 
-* first conversion after release against the third
-.meas tran sampled when v(sample)=0.9 fall=1
+* first conversion after release against the next
+.meas tran sampled when v(sample)=0.9 fall=3
 .meas tran sample_after_release_ns param='(sampled - release + 1.5n) * 1e9'
-.meas tran wake_code find v(code) when v(valid)=0.9 fall=1
+.meas tran wake_code find v(code) when v(valid)=0.9 fall=2
 .meas tran steady_code find v(code) when v(valid)=0.9 fall=3
 .meas tran error_lsb param='abs(wake_code - steady_code)'
 
-* preamp tail gate within 1 mV of its final level
-.meas tran ibias_final find v(xcore.ibias) at={release + 6.4u}
-.meas tran bias_settled when v(xcore.ibias)='ibias_final - 1m' rise=1 from={release}
-.meas tran bias_settle_ns param='(bias_settled - release + 1.5n) * 1e9'
+* preamp tail gate at the first sample against its final level
+.meas tran ibias_final find v(xcore.ibias) at={release + 4.7u}
+.meas tran ibias_sampled find v(xcore.ibias) when v(sample)=0.9 fall=3
+.meas tran bias_error_mv param='(ibias_final - ibias_sampled) * 1e3'
 
 .end

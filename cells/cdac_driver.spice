@@ -31,7 +31,10 @@ xn12 OUT12 IN12 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 
 * VREF decoupling
 * two mim layers stacked in one 0.006 mm2 footprint. Met4 is the top of the lower capacitor and the bottom
-* of the upper one, so it carries VREF while met3 and met5 go to VSSA. Mim has no leakage, unlike a mos capacitor.
+* of the upper one, so it carries VREF while met3 goes to VSSA. Mim has no leakage, unlike a mos capacitor.
+* The upper capacitor reaches VSSA through a resistor, which damps the ringing of the decoupling with the
+* reference's bond inductance (Q near 10 without it) so that VREF settles within a few ns of each step.
 xdecap_lower VREF VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6 $ 10.9 pF
-xdecap_upper VSSA VREF sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=6 mult=6 $ 10.9 pF
+xdecap_upper damp VREF sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=6 mult=6 $ 10.9 pF
+xdamp damp VSSA sky130_fd_pr__res_generic_po w=4.8 l=2 $ 20 ohm, twice the lc's impedance as both sides share VREF
 .ends cdac_driver

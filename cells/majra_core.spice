@@ -8,30 +8,30 @@ xcal_buf CAL_SAMPLE VSSD VSSD VDDD VDDD cal_a sky130_fd_sc_hd__buf_2
 xlatch_buf LATCH_EN VSSD VSSD VDDD VDDD latch_a sky130_fd_sc_hd__clkbuf_4
 
 * dac bits: inverted for the p driver and buffered for the n driver, so p holds the code
-xinvp1 D1 VSSD VSSD VDDD VDDD inp1 sky130_fd_sc_hd__inv_2
-xinvp2 D2 VSSD VSSD VDDD VDDD inp2 sky130_fd_sc_hd__inv_2
-xinvp3 D3 VSSD VSSD VDDD VDDD inp3 sky130_fd_sc_hd__inv_2
-xinvp4 D4 VSSD VSSD VDDD VDDD inp4 sky130_fd_sc_hd__inv_2
-xinvp5 D5 VSSD VSSD VDDD VDDD inp5 sky130_fd_sc_hd__inv_2
-xinvp6 D6 VSSD VSSD VDDD VDDD inp6 sky130_fd_sc_hd__inv_2
-xinvp7 D7 VSSD VSSD VDDD VDDD inp7 sky130_fd_sc_hd__inv_2
-xinvp8 D8 VSSD VSSD VDDD VDDD inp8 sky130_fd_sc_hd__inv_2
-xinvp9 D9 VSSD VSSD VDDD VDDD inp9 sky130_fd_sc_hd__inv_2
-xinvp10 D10 VSSD VSSD VDDD VDDD inp10 sky130_fd_sc_hd__inv_2
-xinvp11 D11 VSSD VSSD VDDD VDDD inp11 sky130_fd_sc_hd__inv_2
-xinvp12 D12 VSSD VSSD VDDD VDDD inp12 sky130_fd_sc_hd__inv_2
-xbufn1 D1 VSSD VSSD VDDD VDDD inn1 sky130_fd_sc_hd__buf_2
-xbufn2 D2 VSSD VSSD VDDD VDDD inn2 sky130_fd_sc_hd__buf_2
-xbufn3 D3 VSSD VSSD VDDD VDDD inn3 sky130_fd_sc_hd__buf_2
-xbufn4 D4 VSSD VSSD VDDD VDDD inn4 sky130_fd_sc_hd__buf_2
-xbufn5 D5 VSSD VSSD VDDD VDDD inn5 sky130_fd_sc_hd__buf_2
-xbufn6 D6 VSSD VSSD VDDD VDDD inn6 sky130_fd_sc_hd__buf_2
-xbufn7 D7 VSSD VSSD VDDD VDDD inn7 sky130_fd_sc_hd__buf_2
-xbufn8 D8 VSSD VSSD VDDD VDDD inn8 sky130_fd_sc_hd__buf_2
-xbufn9 D9 VSSD VSSD VDDD VDDD inn9 sky130_fd_sc_hd__buf_2
-xbufn10 D10 VSSD VSSD VDDD VDDD inn10 sky130_fd_sc_hd__buf_2
-xbufn11 D11 VSSD VSSD VDDD VDDD inn11 sky130_fd_sc_hd__buf_2
-xbufn12 D12 VSSD VSSD VDDD VDDD inn12 sky130_fd_sc_hd__buf_2
+xinvp1 D1 VSSD VSSD VDDD VDDD inp1 sky130_fd_sc_hd__inv_1
+xinvp2 D2 VSSD VSSD VDDD VDDD inp2 sky130_fd_sc_hd__inv_1
+xinvp3 D3 VSSD VSSD VDDD VDDD inp3 sky130_fd_sc_hd__inv_1
+xinvp4 D4 VSSD VSSD VDDD VDDD inp4 sky130_fd_sc_hd__inv_1
+xinvp5 D5 VSSD VSSD VDDD VDDD inp5 sky130_fd_sc_hd__inv_1
+xinvp6 D6 VSSD VSSD VDDD VDDD inp6 sky130_fd_sc_hd__inv_1
+xinvp7 D7 VSSD VSSD VDDD VDDD inp7 sky130_fd_sc_hd__inv_1
+xinvp8 D8 VSSD VSSD VDDD VDDD inp8 sky130_fd_sc_hd__inv_1
+xinvp9 D9 VSSD VSSD VDDD VDDD inp9 sky130_fd_sc_hd__inv_1
+xinvp10 D10 VSSD VSSD VDDD VDDD inp10 sky130_fd_sc_hd__inv_1
+xinvp11 D11 VSSD VSSD VDDD VDDD inp11 sky130_fd_sc_hd__inv_1
+xinvp12 D12 VSSD VSSD VDDD VDDD inp12 sky130_fd_sc_hd__inv_1
+xbufn1 D1 VSSD VSSD VDDD VDDD inn1 sky130_fd_sc_hd__buf_1
+xbufn2 D2 VSSD VSSD VDDD VDDD inn2 sky130_fd_sc_hd__buf_1
+xbufn3 D3 VSSD VSSD VDDD VDDD inn3 sky130_fd_sc_hd__buf_1
+xbufn4 D4 VSSD VSSD VDDD VDDD inn4 sky130_fd_sc_hd__buf_1
+xbufn5 D5 VSSD VSSD VDDD VDDD inn5 sky130_fd_sc_hd__buf_1
+xbufn6 D6 VSSD VSSD VDDD VDDD inn6 sky130_fd_sc_hd__buf_1
+xbufn7 D7 VSSD VSSD VDDD VDDD inn7 sky130_fd_sc_hd__buf_1
+xbufn8 D8 VSSD VSSD VDDD VDDD inn8 sky130_fd_sc_hd__buf_1
+xbufn9 D9 VSSD VSSD VDDD VDDD inn9 sky130_fd_sc_hd__buf_1
+xbufn10 D10 VSSD VSSD VDDD VDDD inn10 sky130_fd_sc_hd__buf_1
+xbufn11 D11 VSSD VSSD VDDD VDDD inn11 sky130_fd_sc_hd__buf_1
+xbufn12 D12 VSSD VSSD VDDD VDDD inn12 sky130_fd_sc_hd__buf_1
 
 * sampling
 xswp VINP topp sample_a VDDA VSSA bootstrap_switch

@@ -28,3 +28,70 @@ Icarus printed warnings for part-selects in the adder
    The adder in ``always_comb`` used variable part-selects that Icarus does not
    support. It is now written with ``generate`` and continuous assignments, and
    the tests fail on any compiler message.
+
+Bias stuck at 0.25 uA at slow
+   The start-up kick tied the mirror gate to the core's return node, which held
+   a false state that the sensing device could not leave. The kick now pulls the
+   gate to VSSA.
+
+A kit model failed at slow
+   ``pfet_01v8`` at W = 0.42 um, L = 20 um has a negative channel-length
+   modulation parameter in the ss model, which is fatal in ngspice. The start-up
+   pull-up is two L = 10 um devices in series.
+
+The StrongARM repeated its last decision
+   The SR latch's NAND gates loaded the latch nodes differently depending on the
+   state they held. Inverters now sit between the latch nodes and a NOR SR latch.
+
+A 1 mV input was decided wrong
+   The preamplifier had 1.4 GHz of bandwidth, strong kickback and a 1.59 V
+   output common mode. The loads were raised to 32 kohm with 50 fF of MIM on each
+   output, and the latch got a weaker tail and a wider input pair.
+
+The SR latch settled metastable at the operating point
+   Both NOR gates sat mid-rail and drew 78 uA in power-down at fast. The pull-up
+   of OUTP is narrower than that of OUTN, so the operating point falls to one
+   state and power-down current is 0.067 uA.
+
+Hold leakage of 0.21 LSB at fast
+   A single 7 um switch device leaked from a top plate 0.11 V below ground. The
+   kit's leakage per micron depends strongly on width, and 12 um devices leak a
+   tenth as much per micron. The bootstrapped switch is now two 12 um devices in
+   series with a delayed clamp that grounds their shared node once the gate is
+   off, because without it the shared node was pushed below ground and leaked.
+
+The boost capacitor drained while tracking
+   A plain PMOS precharge device drained it by 32 mV a microsecond at fast with
+   the input at 1.8 V. An hvt device brings this to 0.36 mV a microsecond.
+
+An internal node shorted the cal switch to its own port
+   A node named ``top`` inside the cal switch is the port ``TOP`` to SPICE,
+   which is case-blind. The internal nodes are ``boost_top`` and
+   ``boost_bottom``.
+
+The latch lost the sign of 30 mV in the converter's transient
+   With the large time steps that keep a conversion affordable, ngspice crossed
+   the StrongARM's whole integration phase in one step, and a -30 mV preamplifier
+   output was latched as positive. The offset ramp then read -5 mV where the
+   conversions showed none. The convert bench now places breakpoints every
+   0.1 ns for 2 ns after each latch edge, checks that the latch clock falls
+   inside that window, and counts the conversions whose decisions differ from
+   those that the measured weights and offset predict.
+
+The VREF decoupling rang for 30 ns after each DAC step
+   The 22 pF of decoupling on each side and the reference's 2 nH form a circuit
+   with a Q near 10, which took more than half of a conversion's time steps to
+   follow. Half of each side's decoupling now reaches VSSA through 20 ohm.
+
+The top-plate capacitance read 0.2 pF
+   The bench measured the top plates' capacitance in an AC analysis with the
+   cal switches closed, but a bootstrapped switch has no boost charge at the
+   operating point and stays open there. The total is now found from the
+   measured steps and the value of one unit capacitor.
+
+Power-down current read negative
+   At the operating point the logic's outputs are unknown, so the DAC inputs sit
+   at mid-rail, and the step to real levels at reset kicked a floating top plate
+   to -0.5 V. Its slow recovery pushed about 0.1 uA back into VREF for
+   microseconds. The wake bench now converts once before power-down, so the
+   plates hold tracked levels when the current is measured.

@@ -1,4 +1,4 @@
-"""The convert bench: DAC steps, offset and top-plate capacitance at the corner, then nine
+"""The convert bench: DAC steps, offset and top-plate capacitance at the corner, then ten
 conversions of the whole transistor converter with its logic, back to back at 500 kS/s."""
 
 import os
@@ -9,12 +9,12 @@ import numpy as np
 
 from . import conversion_run, spice, weight_run
 from .linearity import worst_deviation
-from .placement import place, targets
-from .sar import code, raw_code
+from .placement import below_trial, place, targets
+from .sar import code, decide, raw_code
 from .weights import MID, UNITS
 
 KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
-       "sky130_fd_sc_hd__inv_2"]
+       "sky130_fd_sc_hd__inv_1"]
 
 
 def coefficients_from_steps(steps, codes=1024):
@@ -36,15 +36,14 @@ def main():
     found = spice.values(output, weight_run.names())
     steps = weight_run.steps(found)
     offset = weight_run.offset(found["flip"])
-    c_total = found["c_both"] / 2
     coefficients = coefficients_from_steps(steps)
 
-    # inputs at code centres
+    # zero and eight inputs at code centres, then half a unit below the second trial
     placed = [place(target, steps, offset, coefficients) for target in targets(steps.sum() / 2)]
-    inputs = np.array([volts for volts, _ in placed])
-    expected = [code for _, code in placed]
+    inputs = np.array([volts for volts, _ in placed] + [below_trial(steps, offset, kept=[0], trial=1)])
+    expected = decide(inputs, steps, offset)
 
-    # nine conversions
+    # ten conversions back to back
     link = folder / "majra_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(root / conversion_run.COSIM)
@@ -60,14 +59,17 @@ def main():
 
     # figures
     swing = steps.sum() / 2
+    c_switched = UNITS * found["c_unit"]
+    c_total = c_switched * vref / swing
     figures = {
-        "inl_weights_lsb": worst_deviation(inputs[1:], codes[1:]),
+        "inl_weights_lsb": worst_deviation(inputs[1:9], codes[1:9]),
         "current_ua": -(found["ivdda"] + found["ivref"]) * 1e6,
         "c_total_ff": c_total * 1e15,
-        "c_parasitic_ff": c_total * (1 - swing / vref) * 1e15,
+        "c_parasitic_ff": (c_total - c_switched) * 1e15,
         "gain_error_pct": (vref / swing - 1) * 100,
         "offset_mv": offset * 1e3,
-        "code_miss_lsb": int(np.max(np.abs(codes - np.array(expected)))),
+        "decision_misses": int(np.sum(np.any(decisions != expected, axis=1))),
+        "upward_trial_units": abs(float((decisions[-1] - expected[-1]) @ steps)) / steps[-1],
     }
     figures |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
     figures |= {f"code_{index}": value for index, value in enumerate(codes)}

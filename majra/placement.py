@@ -63,3 +63,20 @@ def place(target, steps, offset, coefficients, tolerance=TOLERANCE, mid=MID):
 def targets(full_scale):
     """The zero input and the eight inputs near (2i - 9)/8 of full scale."""
     return [0.0] + [(2 * i - 9) / 8 * full_scale for i in range(1, 9)]
+
+
+def below_trial(steps, offset, kept, trial, margin=0.5, mid=MID):
+    """An input for which the trial raised after the kept bits is too large by margin units.
+
+    The right decision resets the trial. If the trial's upward step has not settled when the
+    comparator latches, the trial looks smaller and is kept, and no later decision can take it
+    back, so the code comes out high by about margin units.
+    """
+    steps = np.asarray(steps, dtype=float)
+    bits = np.zeros(steps.size)
+    bits[list(kept) + [trial]] = 1
+    volts = offset - (bits - np.asarray(mid)) @ steps + margin * steps[-1]
+    decisions = decide(volts, steps, offset, mid)[0]
+    if list(np.flatnonzero(decisions[:trial + 1])) != list(kept):
+        raise ValueError("the input does not keep the bits before the trial and reset the trial")
+    return volts

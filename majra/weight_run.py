@@ -2,7 +2,7 @@
 
 The core is driven straight from bench sources. Its top plates are first tied to VCM and left
 floating, and each bit is raised from the tracking code alone, so every differential step is
-what a trial adds. The comparator is then clocked while both switches track a slow ramp, and
+what a trial adds. One loose unit capacitor gives the unit's value at the corner. The comparator is then clocked while both switches track a slow ramp, and
 its offset is where its decision turns.
 """
 
@@ -35,7 +35,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
              f'.include "{kit}"', f'.include "{core}"', "",
              "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
              "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
-             "vvcm vcm_source 0 dc {vcm} ac 1", "rvcm vcm_source vcm 100",
+             "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100",
              f"vpd pd 0 0"]
 
     # inputs: a slow differential ramp once the steps are done
@@ -54,15 +54,16 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
         events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
+    lines += ["xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1"]
     lines += timestep_grid([start + edge * PERIOD for edge in range(RAMP_CYCLES)])
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal latch",
               "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core", "",
-              ".save v(xcore.topp) v(xcore.topn) v(comp) i(vvcm)", ".control"]
+              ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
 
-    # top-plate capacitance: both plates held at VCM by the cal switches at the operating point
+    # one unit as the array draws it, for the top plate's capacitance in farads
     lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-              f"let c_both = abs(imag(i(vvcm))) / (2 * pi * {AC_FREQUENCY:g})",
-              "print c_both", f"tran {STEP:g} {stop + 20e-9:.6g}"]
+              f"let c_unit = abs(imag(i(vunit))) / (2 * pi * {AC_FREQUENCY:g})",
+              "print c_unit", f"tran {STEP:g} {stop + 20e-9:.6g}"]
     for k, slot in enumerate(times["slots"]):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
@@ -72,7 +73,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
 
 
 def names():
-    return ["c_both", "flip"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID)) for side in "pn" for label in ("low", "high")]
+    return ["c_unit", "flip"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID)) for side in "pn" for label in ("low", "high")]
 
 
 def steps(found):

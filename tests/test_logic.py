@@ -123,3 +123,17 @@ def test_cosim_smoke():
     assert float(time) == pytest.approx(found["valid_rise"], abs=1)
     assert int(recorded_code) == code
     assert recorded_decisions == "".join(map(str, decisions))
+
+
+def test_reset_bench_counts_unknown_outputs():
+    from majra.logic_bench import unknown_outputs
+    assert unknown_outputs("PASS\n") == 0
+    report = "UNKNOWN output at 1.0 ns: dac x\nUNKNOWN output at 2.0 ns: dac x\nFAIL: 2 failed checks\n"
+    assert unknown_outputs(report) == 2
+
+
+@pytest.mark.parametrize("output", ["", "UNKNOWN output at 1.0 ns\n", "PASS\nUNKNOWN output at 3.0 ns\n"])
+def test_reset_bench_refuses_a_cut_report(output):
+    from majra.logic_bench import unknown_outputs
+    with pytest.raises(RuntimeError):
+        unknown_outputs(output)

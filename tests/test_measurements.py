@@ -3,7 +3,7 @@ import pytest
 
 from majra import weight_run
 from majra.linearity import endpoint_deviation, worst_deviation
-from majra.placement import place, targets
+from majra.placement import below_trial, place, targets
 from majra.sar import code, decide, raw_code
 from majra.spice import SimulationFailed, values
 from majra.stimulus import pwl, timestep_grid
@@ -160,3 +160,21 @@ def test_timestep_grid_covers_each_edge_after_it():
     line = timestep_grid([1e-6, 2e-6], after=(0.2e-9, 0.5e-9))[0]
     times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
     assert times == pytest.approx([0, 1.0002e-6, 1.0003e-6, 1.0004e-6, 1.0005e-6, 2.0002e-6, 2.0003e-6, 2.0004e-6, 2.0005e-6])
+
+
+def test_below_trial_resets_the_second_trial_by_half_a_unit():
+    volts = below_trial(STEPS, 0.0, kept=[0], trial=1)
+    decisions = decide(volts, STEPS)[0]
+    assert decisions[0] == 1 and decisions[1] == 0
+    assert sum(w * d for w, d in zip(WEIGHTS, decisions)) == 886
+    assert decide(volts - UNIT, STEPS)[0][1] == 1
+
+
+def test_below_trial_follows_the_offset():
+    plain = below_trial(STEPS, 0.0, kept=[0], trial=1)
+    assert below_trial(STEPS, 1e-3, kept=[0], trial=1) - plain == pytest.approx(1e-3)
+
+
+def test_below_trial_refuses_an_unreachable_case():
+    with pytest.raises(ValueError):
+        below_trial(STEPS, 0.0, kept=[0], trial=0)

@@ -1,0 +1,45 @@
+"""The logic bench for signoff: the Icarus reset test, counting outputs unknown after reset."""
+
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+RTL = ["rtl/majra_ctrl.sv", "rtl/majra_sum.sv", "rtl/majra_logic.sv"]
+RESET_TEST = "tests/logic/tb_reset.sv"
+
+
+def run_reset_test(root):
+    with tempfile.TemporaryDirectory() as folder:
+        image = Path(folder) / "tb_reset.vvp"
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(root / "tests/logic"), "-s", "tb_reset", "-o", str(image),
+                                   str(root / RESET_TEST), *(str(root / name) for name in RTL)], capture_output=True, text=True)
+        if compiled.returncode or (compiled.stdout + compiled.stderr).strip():
+            raise RuntimeError("the reset test did not compile cleanly: " + (compiled.stdout + compiled.stderr).strip()[:300])
+        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    return done.returncode, done.stdout
+
+
+def unknown_outputs(output):
+    """Unknown-output reports of the test, which must give exactly one verdict after them."""
+    lines = [line.strip() for line in output.strip().split("\n")]
+    verdicts = [index for index, line in enumerate(lines) if re.fullmatch(r"PASS|FAIL: \d+ failed checks", line)]
+    if len(verdicts) != 1 or any(line.startswith("UNKNOWN output") for line in lines[verdicts[0]:]):
+        raise RuntimeError("the reset test did not end with one verdict after its reports")
+    return sum(line.startswith("UNKNOWN output") for line in lines)
+
+
+def main():
+    code, output = run_reset_test(Path.cwd())
+    if code:
+        raise RuntimeError(f"vvp exited with {code}")
+    print(f"unknown_outputs = {unknown_outputs(output)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
