@@ -22,6 +22,30 @@ def coefficients_from_steps(steps, codes=1024):
     return [round(4 * codes * step / sum(steps)) / 4 for step in steps]
 
 
+def figures(steps, offset, c_unit, vref, inputs, codes, decisions, expected, current):
+    """The bench's figures. The inputs are the zero input, the eight spread ones and the
+    upward-trial case, in that order, and current is the mean from VDDA and VREF in amperes."""
+    steps = np.asarray(steps, dtype=float)
+    decisions, expected = np.asarray(decisions), np.asarray(expected)
+    if len(inputs) != 10 or len(codes) != 10 or decisions.shape != (10, steps.size) or decisions.shape != expected.shape:
+        raise ValueError("the figures need ten inputs, each with its code and decisions")
+    swing = steps.sum() / 2
+    c_switched = UNITS * c_unit
+    c_total = c_switched * vref / swing
+    found = {
+        "inl_weights_lsb": worst_deviation(inputs[1:9], codes[1:9]),
+        "current_ua": current * 1e6,
+        "c_total_ff": c_total * 1e15,
+        "c_parasitic_ff": (c_total - c_switched) * 1e15,
+        "gain_error_pct": (vref / swing - 1) * 100,
+        "offset_mv": offset * 1e3,
+        "decision_misses": int(np.sum(np.any(decisions != expected, axis=1))),
+        "upward_trial_units": abs(float((decisions[-1] - expected[-1]) @ steps)) / steps[-1],
+    }
+    found |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
+    return found | {f"code_{index}": int(value) for index, value in enumerate(codes)}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -50,32 +74,16 @@ def main():
     (folder / "record.txt").unlink(missing_ok=True)
     deck, starts = conversion_run.deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
     output, seconds = spice.run(deck, folder, "conversions")
-    found = spice.values(output, conversion_run.names(len(inputs)))
-    conversion_run.check_timing(found, starts)
+    timing = spice.values(output, conversion_run.names(len(inputs)))
+    conversion_run.check_timing(timing, starts)
     codes, decisions = conversion_run.read_record((folder / "record.txt").read_text(), len(inputs))
     if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
         raise ValueError("the logic's codes differ from the sum of its own decisions")
     (folder / "cpu.txt").write_text(f"{seconds:.1f} CPU seconds for the run of {len(inputs)} conversions\n")
 
-    # figures
-    swing = steps.sum() / 2
-    c_switched = UNITS * found["c_unit"]
-    c_total = c_switched * vref / swing
-    figures = {
-        "inl_weights_lsb": worst_deviation(inputs[1:9], codes[1:9]),
-        "current_ua": -(found["ivdda"] + found["ivref"]) * 1e6,
-        "c_total_ff": c_total * 1e15,
-        "c_parasitic_ff": (c_total - c_switched) * 1e15,
-        "gain_error_pct": (vref / swing - 1) * 100,
-        "offset_mv": offset * 1e3,
-        "decision_misses": int(np.sum(np.any(decisions != expected, axis=1))),
-        "upward_trial_units": abs(float((decisions[-1] - expected[-1]) @ steps)) / steps[-1],
-    }
-    figures |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
-    figures |= {f"code_{index}": value for index, value in enumerate(codes)}
-    for name, value in figures.items():
+    current = -(timing["ivdda"] + timing["ivref"])
+    for name, value in figures(steps, offset, found["c_unit"], vref, inputs, codes, decisions, expected, current).items():
         print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
     try:

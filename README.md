@@ -1,0 +1,67 @@
+# MAJRA
+
+MAJRA is a 10-bit, 500 kS/s differential SAR ADC hard macro for SKY130 at 1.8 V,
+meant for duty-cycled measurement and data-acquisition chips. The input is sampled
+on the top plates of two capacitor DACs whose twelve weights are sub-binary
+integers (568, 319, 179, 101, 57, 32, 18, 10, 6, 3, 2 and 1 units of a
+2 x 2 um MIM capacitor, 1296 a side). A preamplified StrongARM comparator makes
+twelve decisions, and the output code is the sum of one digital coefficient per
+decision, so a weight may be off by 5% without a gap in the transfer. The
+coefficients are input pins. A power-down pin turns the bias off and the wake
+from it is bounded to 1 us.
+
+The analog blocks are hand-written SPICE subcircuits on the SKY130 PDK, and the
+conversion logic is synthesisable SystemVerilog that runs inside ngspice through
+`d_cosim`.
+
+```
+ VINP --[bootstrap_switch]--+-- TOPP --+--[preamp]==[strongarm]-- COMP --+
+ VINN --[bootstrap_switch]--+-- TOPN --+      ^                          |
+ VCM  --[cal_switch x2]-----+          |    [bias] <- PD                 |
+                       [cdac_array x2]-+                                 v
+                              ^                              +---------------------+
+ VREF --[cdac_driver x2]------+  <---- DAC[11:0] ------------|  majra_ctrl         |
+                                 <---- SAMPLE, CAL_SAMPLE ---|  majra_sum          |
+                                 <---- LATCH_EN (clock gate) |  (SystemVerilog)    |
+                                                             +---------------------+
+ CLK PD START CAL CAL_LEVEL[11:0] COEF[12x12] ------------------^   |
+                                  CODE[9:0] VALID BUSY DECISIONS[11:0] <--+
+```
+
+## Results
+
+RESULTS
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim` | The main job: the convert bench at the typical corner, which measures the DAC and the comparator and then runs ten back-to-back conversions of the whole transistor converter with its logic |
+| `make test` | The tests: the unit tests (pytest), then `signoff run signoff/majra.toml`, whose last line is the verdict |
+
+`.ci/run` installs the Python packages into `build/venv`, builds the logic for
+`d_cosim`, runs `make test`, prints `signoff/pending` and fails unless the
+verdict is SIGNOFF PASS or SIGNOFF OPEN.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, which runs the benches at the corners and judges every figure against
+the locked limits in `signoff/majra.limits.toml`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list of open items, `signoff/pending`. It also needs ngspice 45 with its
+Icarus shim for `d_cosim` (`ivlng.vpi` in `/usr/local/lib/ngspice`), Icarus
+Verilog 13, Yosys, GNU Make, Python 3.11 with the packages in
+`requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | One subcircuit a block, and `majra_core.spice`, which wires them with the kit buffers at the logic interface |
+| `rtl/` | The conversion logic and its `d_cosim` wrapper |
+| `benches/` | ngspice decks of the benches, and the logic harness that the converter decks share |
+| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation and the convert bench's script |
+| `tests/` | Unit tests, and the logic's Icarus testbenches in `tests/logic/` |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `doc/` | The logic's reference, the design review and the design failures met |
