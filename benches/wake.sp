@@ -1,8 +1,9 @@
 majra wake from power-down
 
-* The input sits mid-step at typical, so the code of a correct conversion is
-* the same at every corner and any wake error shows as a code step.
-.param vin = 0.5339
+* The input sits at the centre of a unit step at typical, where the design
+* coefficients give a raw code of 664.875, so a late bias shows as a code step
+* and a tiny shift does not.
+.param vin = 0.5322
 .param sleep = 3u
 .param release = 6u
 

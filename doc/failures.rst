@@ -95,3 +95,12 @@ Power-down current read negative
    to -0.5 V. Its slow recovery pushed about 0.1 uA back into VREF for
    microseconds. The wake bench now converts once before power-down, so the
    plates hold tracked levels when the current is measured.
+
+Mismatch samples decided against their own measured weights
+   In every conversion of a mismatch sample the decisions differed from those
+   that the sample's measured steps and offset predicted. The weight deck put a
+   loose unit capacitor ahead of the core, and since ngspice draws mismatch in
+   the order of the netlist's devices, the two runs of one sample drew different
+   cores. The core now comes first in both decks, and two samples then showed no
+   decision that differed. Their offsets reached 5.8 mV, so the offset ramp was
+   widened to plus and minus 12 mV.

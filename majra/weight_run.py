@@ -16,8 +16,8 @@ RELEASE = 300e-9
 FIRST_SLOT = 400e-9
 SLOT = 300e-9
 SETTLE = 95e-9
-RAMP_CYCLES = 32
-RAMP_SPAN = 6e-3
+RAMP_CYCLES = 48
+RAMP_SPAN = 12e-3
 AC_FREQUENCY = 1e5
 STEP = 2e-9
 
@@ -54,10 +54,13 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
         events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
-    lines += ["xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1"]
     lines += timestep_grid([start + edge * PERIOD for edge in range(RAMP_CYCLES)])
+
+    # Mismatch is drawn in the order of the netlist's devices, so the core comes first, as in
+    # the conversions' deck, and both runs of a sample draw the same core.
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal latch",
-              "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core", "",
+              "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
+              "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1", "",
               ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
 
     # one unit as the array draws it, for the top plate's capacitance in farads
