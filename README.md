@@ -31,18 +31,17 @@ conversion logic is synthesisable SystemVerilog that runs inside ngspice through
 ## Results
 
 Figures of the sign-off run `signoff run signoff/majra.toml` (through `make test`)
-of 20 December 2026, taken from its `spec/values.csv`. Every block was simulated
-from its SPICE schematic with estimated wire loads; nothing is drawn or extracted
-yet. The wake figure comes from the same bench before its input was moved to the
-centre of a unit step.
+of 20 December 2026 in a clean clone by `.ci/run`, taken from its
+`spec/values.csv`. Every block was simulated from its SPICE schematic with
+estimated wire loads, and nothing is drawn or extracted yet.
 
 | Row | Limit | Typical | Worst over tt, slow and fast |
 |---|---|---|---|
-| function_tt, eight DC inputs from the end-point line, coefficients from the simulated weights | 1.0 LSB | 0.39 LSB | typical only |
-| function, the same at every corner | 1.5 LSB | 0.39 LSB | 0.71 LSB (fast) |
+| function_tt, eight DC inputs from the end-point line, coefficients from the simulated weights | 1.0 LSB | 0.46 LSB | typical only |
+| function, the same at every corner | 1.5 LSB | 0.46 LSB | 0.71 LSB (fast) |
 | active_current, VDDA plus VREF at 500 kS/s | 250 uA | 49.0 uA | typical only |
 | wake, conversion sampled 1 us after power-down release | 1 LSB | 0 LSB | 0 LSB |
-| powerdown_current, VDDA plus VREF | 2 uA at fast | 0.002 uA (from `signoff sim signoff/majra.toml wake --corner tt`, the row is judged at fast) | 0.42 uA (fast) |
+| powerdown_current, VDDA plus VREF | 2 uA at fast | 0.002 uA (printed by the same run, the row is judged at fast) | 0.42 uA (fast) |
 | startup, bias to within 1% | 600 ns | 98.6 ns | 111.1 ns (slow) |
 | stability, peak return ratio of the bias loop | -2 dB | -5.14 dB | -4.96 dB (fast) |
 | noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) |
@@ -52,12 +51,12 @@ centre of a unit step.
 The calibrated rows, the model's rows and the logic's flow rows are not built yet
 and stand in `signoff/pending`. At typical the converted range is plus and minus
 1.780 V, a gain error of +1.08% untrimmed, from a top-plate capacitance of
-12.11 pF a side of which 129 fF is parasitic. The comparator offset read 0.19 mV
-(the offset ramp of that run resolved 0.375 mV; it now spans plus and minus 12 mV in steps of 0.5 mV, because mismatch samples reached 5.8 mV).
+12.11 pF a side of which 129 fF is parasitic. The comparator offset read 0.25 mV
+on a ramp of plus and minus 12 mV in steps of 0.5 mV.
 
-One transistor conversion cost 26 to 28 CPU seconds in that run, where six
+One transistor conversion cost 27 to 29 CPU seconds in that run, where six
 convert runs shared eight cores, and 17 CPU seconds in an earlier run of the same
-bench beside one other simulation. The plan budgets 20 s. The convert bench
+bench beside one other simulation, against a budget of 20 s. The convert bench
 writes its own count to `cpu.txt` in its run folder.
 
 ## Commands
