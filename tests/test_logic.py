@@ -1,10 +1,11 @@
-import math
 import pathlib
 import re
 import subprocess
 
 import pytest
 
+from majra import sar
+from majra.conversion_run import coefficient_hex
 from majra.weights import MID, WEIGHTS, design_coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -14,10 +15,6 @@ BENCHES = sorted(BENCH_DIR.glob("tb_*.sv"))
 SMOKE_DECK = BENCH_DIR / "cosim_smoke.sp"
 SMOKE_RECORD = ROOT / "build" / "cosim_smoke_record.txt"
 PERIOD_NS = 125.0
-
-
-def coefficient_hex(coefficients):
-    return "".join(f"{round(4 * value):03x}" for value in coefficients)
 
 
 def sar_decisions(level, weights=WEIGHTS):
@@ -30,10 +27,7 @@ def sar_decisions(level, weights=WEIGHTS):
 
 
 def output_code(decisions, coefficients):
-    total = 512 + sum(value * (mid - decision)
-                      for value, mid, decision in zip(coefficients, MID, decisions))
-    total -= coefficients[-1] / 2
-    return min(max(math.floor(total + 0.5), 0), 1023)
+    return int(sar.code(sar.raw_code([decisions], coefficients))[0])
 
 
 def figures(log):
