@@ -85,6 +85,7 @@ def main():
     for name, value in figures(steps, offset, found["c_unit"], vref, inputs, codes, decisions, expected, current).items():
         print(f"{name} = {value:.6g}")
 
+
 if __name__ == "__main__":
     try:
         main()
