@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from .stimulus import pwl, timestep_grid
+from .stimulus import deck_start, pwl, timestep_grid
 
 COSIM = "build/majra_cosim.vvp"
 HARNESS = "benches/logic_harness.spice"
@@ -32,13 +32,9 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
     stop = starts[-1] + CONVERSION + 2 * PERIOD
     positive = pwl([(start + INPUT_DELAY, vcm + volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm + inputs[0] / 2)
     negative = pwl([(start + INPUT_DELAY, vcm - volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm - inputs[0] / 2)
-    lines = ["majra conversions", f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"', f'.include "{core}"',
-             f'.include "{root / HARNESS}"', "",
+    lines = deck_start("majra conversions", header, netlist, kit, core, root / HARNESS) + [
              '.model logic d_cosim simulation="ivlng" delay=0.35n',
-             f'+ sim_args=["majra_cosim.vvp" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]', "",
-             "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
-             "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
-             "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100",
+             f'+ sim_args=["majra_cosim.vvp" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]',
              f"vinp inp_source 0 pwl({positive})", "rinp inp_source inp 100",
              f"vinn inn_source 0 pwl({negative})", "rinn inn_source inn 100",
              f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clock_source clk 50",

@@ -38,8 +38,8 @@ def run(deck, folder, name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    if done.returncode or FATAL.search(output):
-        line = FATAL.search(output)
+    line = FATAL.search(output)
+    if done.returncode or line:
         raise SimulationFailed(f"{name}.sp failed in {folder}: {line[0].strip() if line else f'exit {done.returncode}'}")
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return output, seconds

@@ -2,6 +2,16 @@
 
 EDGE = 1e-9
 
+# supplies, the reference through its bond wire, and VCM through its source resistance
+SUPPLIES = ["vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
+            "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
+            "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100"]
+
+
+def deck_start(title, *includes):
+    """A deck's title line and its includes, then the bench's supplies."""
+    return [title, *(f'.include "{path}"' for path in includes), "", *SUPPLIES]
+
 
 def pwl(events, start):
     """A PWL value list from (time, level) changes, each a straight edge of EDGE seconds."""

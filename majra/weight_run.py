@@ -2,13 +2,14 @@
 
 The core is driven straight from bench sources. Its top plates are first tied to VCM and left
 floating, and each bit is raised from the tracking code alone, so every differential step is
-what a trial adds. One loose unit capacitor gives the unit's value at the corner. The comparator is then clocked while both switches track a slow ramp, and
-its offset is where its decision turns.
+what a trial adds. One loose unit capacitor gives the unit's value at the corner. The
+comparator is then clocked while both switches track a slow ramp, and its offset is where its
+decision turns.
 """
 
 import numpy as np
 
-from .stimulus import pwl, timestep_grid
+from .stimulus import deck_start, pwl, timestep_grid
 from .weights import MID
 
 PERIOD = 125e-9
@@ -31,12 +32,7 @@ def schedule():
 
 def deck(header, netlist, kit, core, vdd, vref, vcm):
     times = schedule()
-    lines = ["majra dac steps and comparator offset", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{kit}"', f'.include "{core}"', "",
-             "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
-             "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
-             "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100",
-             f"vpd pd 0 0"]
+    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, core) + ["vpd pd 0 0"]
 
     # inputs: a slow differential ramp once the steps are done
     start, stop = times["ramp_start"], times["ramp_stop"]
