@@ -1,11 +1,23 @@
 IVERILOG ?= iverilog
-PYTHON ?= python3
+VENV = build/venv
 
 LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 
-.PHONY: all cosim sim test pytest signoff
+# the benches' scripts run on the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all cosim venv sim test pytest signoff
 
 all: cosim
+
+# python packages, made once from requirements.txt
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # logic in ngspice through d_cosim
 cosim: build/majra_cosim.vvp
@@ -15,14 +27,14 @@ build/majra_cosim.vvp: rtl/majra_cosim.sv $(LOGIC_RTL)
 	$(IVERILOG) -g2012 -s majra_cosim -o $@ rtl/majra_cosim.sv $(LOGIC_RTL)
 
 # the convert bench at typical
-sim: cosim
+sim: venv cosim
 	signoff sim signoff/majra.toml convert --corner tt --samples 0
 
 # unit tests, then the whole sign-off; its last line is the verdict
 test: pytest signoff
 
-pytest: cosim
-	$(PYTHON) -m pytest -q tests
+pytest: venv cosim
+	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: venv cosim
 	signoff run signoff/majra.toml

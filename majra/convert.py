@@ -1,6 +1,3 @@
-"""The convert bench: DAC steps, offset and top-plate capacitance at the corner, then ten
-conversions of the whole transistor converter with its logic, back to back at 500 kS/s."""
-
 import os
 import sys
 from pathlib import Path
@@ -11,10 +8,11 @@ from . import conversion_run, spice, weight_run
 from .linearity import worst_deviation
 from .placement import below_trial, place, targets
 from .sar import code, decide, raw_code
-from .weights import MID, UNITS
+from .weights import UNITS
 
 KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
        "sky130_fd_sc_hd__inv_1"]
+OVERRANGE = 1.1
 
 
 def coefficients_from_steps(steps, codes=1024):
@@ -22,13 +20,22 @@ def coefficients_from_steps(steps, codes=1024):
     return [round(4 * codes * step / sum(steps)) / 4 for step in steps]
 
 
-def figures(steps, offset, c_unit, vref, inputs, codes, decisions, expected, current):
-    """The bench's figures. The inputs are the zero input, the eight spread ones and the
-    upward-trial case, in that order, and current is the mean from VDDA and VREF in amperes."""
+def bench_inputs(steps, offset, coefficients):
+    """The zero input and eight spread ones at code centres, half a unit below the second trial,
+    a tenth beyond full scale, then the lowest spread input again."""
+    placed = [place(target, steps, offset, coefficients)[0] for target in targets(steps.sum() / 2)]
+    return np.array(placed + [below_trial(steps, offset, kept=[0], trial=1), OVERRANGE * steps.sum() / 2, placed[1]])
+
+
+def figures(steps, offset, c_unit, vref, inputs, codes, decisions, expected, expected_codes, current):
+    """The bench's figures for the conversions of bench_inputs, with current the mean from VDDA
+    and VREF in amperes."""
     steps = np.asarray(steps, dtype=float)
     decisions, expected = np.asarray(decisions), np.asarray(expected)
-    if len(inputs) != 10 or len(codes) != 10 or decisions.shape != (10, steps.size) or decisions.shape != expected.shape:
-        raise ValueError("the figures need ten inputs, each with its code and decisions")
+    count = 12
+    if len(inputs) != count or len(codes) != count or len(expected_codes) != count or decisions.shape != (count, steps.size) \
+            or decisions.shape != expected.shape:
+        raise ValueError(f"the figures need {count} inputs, each with its code, expected code and decisions")
     swing = steps.sum() / 2
     c_switched = UNITS * c_unit
     c_total = c_switched * vref / swing
@@ -40,7 +47,8 @@ def figures(steps, offset, c_unit, vref, inputs, codes, decisions, expected, cur
         "gain_error_pct": (vref / swing - 1) * 100,
         "offset_mv": offset * 1e3,
         "decision_misses": int(np.sum(np.any(decisions != expected, axis=1))),
-        "upward_trial_units": abs(float((decisions[-1] - expected[-1]) @ steps)) / steps[-1],
+        "upward_trial_units": abs(float((decisions[9] - expected[9]) @ steps)) / steps[-1],
+        "overrange_code_errors": int(np.sum(np.abs(np.asarray(codes[10:]) - np.asarray(expected_codes[10:])))),
     }
     found |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
     return found | {f"code_{index}": int(value) for index, value in enumerate(codes)}
@@ -59,15 +67,12 @@ def main():
     output, _ = spice.run(weight_run.deck(header, netlist, kit, core, vdd, vref, vcm), folder, "weights")
     found = spice.values(output, weight_run.names())
     steps = weight_run.steps(found)
-    offset = weight_run.offset(found["flip"])
+    offset = weight_run.offset(found["offset_low"], found["offset_high"])
     coefficients = coefficients_from_steps(steps)
-
-    # zero and eight inputs at code centres, then half a unit below the second trial
-    placed = [place(target, steps, offset, coefficients) for target in targets(steps.sum() / 2)]
-    inputs = np.array([volts for volts, _ in placed] + [below_trial(steps, offset, kept=[0], trial=1)])
+    inputs = bench_inputs(steps, offset, coefficients)
     expected = decide(inputs, steps, offset)
 
-    # ten conversions back to back
+    # conversions back to back
     link = folder / "majra_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(root / conversion_run.COSIM)
@@ -82,7 +87,9 @@ def main():
     (folder / "cpu.txt").write_text(f"{seconds:.1f} CPU seconds for the run of {len(inputs)} conversions\n")
 
     current = -(timing["ivdda"] + timing["ivref"])
-    for name, value in figures(steps, offset, found["c_unit"], vref, inputs, codes, decisions, expected, current).items():
+    expected_codes = code(raw_code(expected, coefficients))
+    for name, value in figures(steps, offset, found["c_unit"], vref, inputs, codes, decisions, expected, expected_codes,
+                               current).items():
         print(f"{name} = {value:.6g}")
 
 

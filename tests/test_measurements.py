@@ -100,27 +100,26 @@ def test_deviation_refuses_garbled_input(inputs, codes):
         endpoint_deviation(inputs, codes)
 
 
-# offset from the ramp
+# offset from the bisection
 
-def test_offset_of_a_flip_mid_ramp():
-    times = weight_run.schedule()
-    per_edge = 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES
-    flip = times["ramp_start"] + 20 * weight_run.PERIOD + 3e-9
-    assert weight_run.offset(flip) == pytest.approx(-weight_run.RAMP_SPAN + 19.5 * per_edge)
+WIDTH = 2 * weight_run.OFFSET_SPAN / 2 ** weight_run.TRIALS
 
 
-def test_later_flip_means_higher_offset():
-    times = weight_run.schedule()
-    early = weight_run.offset(times["ramp_start"] + 5 * weight_run.PERIOD + 2e-9)
-    late = weight_run.offset(times["ramp_start"] + 25 * weight_run.PERIOD + 2e-9)
-    assert late - early == pytest.approx(20 * 2 * weight_run.RAMP_SPAN / weight_run.RAMP_CYCLES)
+def test_offset_is_the_middle_of_the_last_bounds():
+    assert weight_run.offset(1e-3, 1e-3 + WIDTH) == pytest.approx(1e-3 + WIDTH / 2)
+    assert weight_run.offset(-2e-3 - WIDTH, -2e-3) == pytest.approx(-2e-3 - WIDTH / 2)
 
 
-@pytest.mark.parametrize("cycles", [0.02, -1, weight_run.RAMP_CYCLES + 2])
-def test_offset_outside_the_ramp_fails(cycles):
-    times = weight_run.schedule()
+def test_offset_resolution_is_a_tenth_of_a_millivolt_or_better():
+    assert WIDTH <= 0.1e-3
+
+
+@pytest.mark.parametrize("low, high", [(1e-3 + WIDTH, 1e-3), (1e-3, 1e-3 + 2 * WIDTH), (0.0, np.nan),
+                                       (weight_run.OFFSET_SPAN - WIDTH, weight_run.OFFSET_SPAN),
+                                       (-weight_run.OFFSET_SPAN, -weight_run.OFFSET_SPAN + WIDTH)])
+def test_offset_refuses_bounds_that_are_garbled_or_at_the_range_ends(low, high):
     with pytest.raises(ValueError):
-        weight_run.offset(times["ramp_start"] + cycles * weight_run.PERIOD)
+        weight_run.offset(low, high)
 
 
 def test_steps_are_high_less_low():
