@@ -15,8 +15,10 @@ FIRST_TRACK = 6 * PERIOD
 INPUT_DELAY = 10e-9
 SETTLED_BEFORE_SAMPLE = 250e-9
 STEP = 2e-9
-# the clock's edge reaches the latch through two bridges, the logic and a kit buffer
-LATCH_WINDOW = (0.6e-9, 2.6e-9)
+# the clock's edge reaches the latch through two bridges, the logic and a kit buffer, and the
+# decision needs fine steps for 1.7 ns after the latch's own edge
+LATCH_WINDOW = (0.6e-9, 3.4e-9)
+DECIDING = 1.7e-9
 
 
 def coefficient_hex(coefficients):
@@ -70,7 +72,7 @@ def check_timing(found, starts):
         if abs(rise - start) > PERIOD / 4:
             raise ValueError(f"conversion {index} tracks from {rise:.4g} s, not near {start:.4g} s")
     delay = found["latch_first"] - (starts[0] + 4 * PERIOD)
-    if not LATCH_WINDOW[0] < delay < LATCH_WINDOW[1] - 0.5e-9:
+    if not LATCH_WINDOW[0] < delay < LATCH_WINDOW[1] - DECIDING:
         raise ValueError(f"the latch clock rises {delay * 1e9:.2f} ns after its clock edge, outside the fine-step window")
 
 

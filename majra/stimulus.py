@@ -27,14 +27,15 @@ def pwl(events, start):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def timestep_grid(edges, after=(0.2e-9, 1.4e-9), spacing=0.1e-9):
+def timestep_grid(edges, after=(0.2e-9, 2.4e-9), spacing=0.05e-9):
     """A source that only places breakpoints just after each latch edge.
 
     With the large steps that keep a conversion affordable, ngspice can cross the StrongARM's
-    whole integration phase in one step and lose the input's sign. Breakpoints every 0.1 ns
-    there keep the step small where the decision is made and nowhere else.
+    whole integration phase in one step and lose the input's sign. Breakpoints every 0.05 ns
+    there keep the step small where the decision is made and nowhere else. At 0.1 ns a latch
+    with a mismatch offset still decided 3 mV of input the wrong way.
     """
     count = int(round((after[1] - after[0]) / spacing)) + 1
     times = sorted({round(edge + after[0] + index * spacing, 13) for edge in edges for index in range(count)})
-    points = " ".join(f"{time:.6g} 0" for time in times)
+    points = " ".join(f"{time:.10g} 0" for time in times)
     return [f"vgrid grid 0 pwl(0 0 {points})", "rgrid grid 0 1k"]

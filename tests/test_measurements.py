@@ -156,9 +156,15 @@ def test_values_refuses_missing_or_repeated(output):
 
 
 def test_timestep_grid_covers_each_edge_after_it():
-    line = timestep_grid([1e-6, 2e-6], after=(0.2e-9, 0.5e-9))[0]
+    line = timestep_grid([1e-6, 2e-6], after=(0.2e-9, 0.5e-9), spacing=0.1e-9)[0]
     times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
     assert times == pytest.approx([0, 1.0002e-6, 1.0003e-6, 1.0004e-6, 1.0005e-6, 2.0002e-6, 2.0003e-6, 2.0004e-6, 2.0005e-6])
+
+
+def test_timestep_grid_keeps_its_spacing_late_in_a_long_run():
+    line = timestep_grid([24.625e-6], after=(0.2e-9, 0.3e-9), spacing=0.05e-9)[0]
+    times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert times[1:] == pytest.approx([24.6252e-6, 24.62525e-6, 24.6253e-6], abs=1e-15)
 
 
 def test_below_trial_resets_the_second_trial_by_half_a_unit():
