@@ -26,3 +26,10 @@ pytest: cosim
 
 signoff: cosim
 	signoff run signoff/majra.toml
+
+# one side's DAC array, drawn by klayout.db
+.PHONY: layout
+layout: build/gds/cdac_array.gds
+
+build/gds/cdac_array.gds: layout/cdac_array.py majra/weights.py
+	$(PYTHON_EXE) -m layout.cdac_array $@

@@ -16,22 +16,4 @@ xw10 TOP BOT10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
 xw11 TOP BOT11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 xw12 TOP BOT12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 
-* top plate, estimated wire load
-* met4 mesh over the 38 x 38 units and the run to the switches and preamplifier
-ctop_wire TOP VSSA 110f
-
-* bottom plates, estimated wire load
-* about 0.4 fF a unit of met3 plate to substrate and 10 fF of routing a weight
-cbot1 BOT1 VSSA 237f
-cbot2 BOT2 VSSA 138f
-cbot3 BOT3 VSSA 82f
-cbot4 BOT4 VSSA 50f
-cbot5 BOT5 VSSA 33f
-cbot6 BOT6 VSSA 23f
-cbot7 BOT7 VSSA 17f
-cbot8 BOT8 VSSA 14f
-cbot9 BOT9 VSSA 12f
-cbot10 BOT10 VSSA 11f
-cbot11 BOT11 VSSA 11f
-cbot12 BOT12 VSSA 10f
 .ends cdac_array
