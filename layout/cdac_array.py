@@ -18,7 +18,8 @@ CENTRE = {(17, 17): (2, 3), (17, 18): (4, 5), (16, 16): (10, 12),
 
 # the rest of the left half, column by column from the bottom, in this order of columns and weights
 # Weights 4 to 8 fill the columns whose distance from the centre is nearest the array's rms, and the other
-# columns are ordered so that the mean square distance of weights 1 to 5 lies within 16% of the array's.
+# columns are ordered so that each of weights 1 to 5 keeps its mean square distance from the centre, in x
+# and in y, within 16% of the array's. A bowl-shaped gradient then moves the weights alike.
 FILL_COLUMNS = [6, 7, 8, 10, 3, 16, 5, 12, 1, 13, 15, 0, 4, 14, 17, 9, 2, 11]
 FILL_WEIGHTS = [4, 5, 6, 7, 8, 3, 2, 1]
 
@@ -38,14 +39,15 @@ CUTS = (300, 700, 1100, 1500)
 CUT = 200
 PAD = (200, 200, 1800, 1800)
 VIA_LOW, VIA_HIGH = -340, -140
-SHORT = (900, -360, 1100, -160)
-TAIL = (835, -425, 1165, 300)
+LANDING = (140, 185)
+DUMMY_VIA = (900, -360, 1100, -160)
+DUMMY_TAIL = (835, -425, 1165, 300)
+BRIDGE = (600, 1400)
 
 # bottom-plate wiring
 # Tracks run down under the plates, never under a channel that the top-plate metal crosses.
 TRACKS = (100, 460, 820, 1180, 1540, 1900)
 TRACK_WIDTH = 140
-LANDING = (140, 185)
 BUS_TOP = -1600
 BUS_WIDTH = 600
 BUS_PITCH = 1000
@@ -54,7 +56,6 @@ BUS_LEFT = -4000
 # top-plate wiring
 SPINE_COLUMN = FRAMES + ACTIVE // 2 - 1
 SPINE = (2400, 3200)
-BRIDGE = (600, 1400)
 
 
 def placement():
@@ -110,93 +111,84 @@ def tracks(sites):
 def draw(sites):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("cdac_array")
-    layers = {}
+    array = layout.create_cell("cdac_array")
+    unit = layout.create_cell("cdac_unit")
 
-    def box(cell, layer, left, bottom, right, top_edge, x=0, y=0):
-        if layer not in layers:
-            layers[layer] = layout.layer(*layer)
-        cell.shapes(layers[layer]).insert(db.Box(x + left, y + bottom, x + right, y + top_edge))
+    def box(cell, layer, left, bottom, right, top, x=0, y=0):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(x + left, y + bottom, x + right, y + top))
 
     def label(layer, text, x, y, half=150):
-        box(top, PIN[layer], x - half, y - half, x + half, y + half)
-        if LABEL[layer] not in layers:
-            layers[LABEL[layer]] = layout.layer(*LABEL[layer])
-        top.shapes(layers[LABEL[layer]]).insert(db.Text(text, x, y))
+        box(array, PIN[layer], x - half, y - half, x + half, y + half)
+        array.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, x, y))
+
+    def origin(column, row):
+        return column * PITCH_X, row * PITCH_Y
+
+    def is_dummy(column, row):
+        return not (FRAMES <= column < FRAMES + ACTIVE and FRAMES <= row < FRAMES + ACTIVE)
+
+    def landing(cell, x, y):
+        box(cell, VIA2, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
+        box(cell, MET2, x - LANDING[0], y - LANDING[1], x + LANDING[0], y + LANDING[1])
 
     # unit: capm on its metal 3 plate, 16 via3 cuts under a metal 4 pad
-    unit = layout.create_cell("cdac_unit")
     box(unit, CAPM, 0, 0, CAPM_SIZE, CAPM_SIZE)
     box(unit, MET3, *PLATE)
     for cut_x in CUTS:
         for cut_y in CUTS:
             box(unit, VIA3, cut_x, cut_y, cut_x + CUT, cut_y + CUT)
     box(unit, MET4, *PAD)
-
-    def origin(column, row):
-        return column * PITCH_X, row * PITCH_Y
-
-    def dummy(column, row):
-        return not (FRAMES <= column < FRAMES + ACTIVE and FRAMES <= row < FRAMES + ACTIVE)
-
     for column in range(SITES):
         for row in range(SITES):
-            x, y = origin(column, row)
-            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, y)))
+            array.insert(db.CellInstArray(unit.cell_index(), db.Trans(*origin(column, row))))
 
-    # dummies: top plate to bottom plate through one via3 on the plate's lower strip
+    # dummies: top plate to bottom plate through one via3 on the plate's strip
     for column in range(SITES):
         for row in range(SITES):
-            if dummy(column, row):
-                x, y = origin(column, row)
-                box(top, VIA3, *SHORT, x, y)
-                box(top, MET4, *TAIL, x, y)
+            if is_dummy(column, row):
+                box(array, VIA3, *DUMMY_VIA, *origin(column, row))
+                box(array, MET4, *DUMMY_TAIL, *origin(column, row))
 
-    # dummies: plates joined into one VSSA net
+    # dummies: plates joined into the VSSA net
     # The bottom frames are joined only sideways, because the tracks pass under them, and the top
     # frames are left open where the top plate's spine crosses them.
     for column in range(SITES):
         for row in range(SITES):
+            if not is_dummy(column, row):
+                continue
             x, y = origin(column, row)
-            if dummy(column, row) and column + 1 < SITES and dummy(column + 1, row):
-                if not (row >= FRAMES + ACTIVE and column == SPINE_COLUMN):
-                    box(top, MET3, PLATE[2], BRIDGE[0], PITCH_X + PLATE[0], BRIDGE[1], x, y)
-            if dummy(column, row) and row + 1 < SITES and dummy(column, row + 1):
-                if not (row + 1 < FRAMES and FRAMES <= column < FRAMES + ACTIVE):
-                    box(top, MET3, BRIDGE[0], PLATE[3], BRIDGE[1], PITCH_Y + PLATE[1], x, y)
+            under_spine = row >= FRAMES + ACTIVE and column == SPINE_COLUMN
+            over_tracks = row + 1 < FRAMES and not is_dummy(column, FRAMES)
+            if column + 1 < SITES and is_dummy(column + 1, row) and not under_spine:
+                box(array, MET3, PLATE[2], BRIDGE[0], PITCH_X + PLATE[0], BRIDGE[1], x, y)
+            if row + 1 < SITES and is_dummy(column, row + 1) and not over_tracks:
+                box(array, MET3, BRIDGE[0], PLATE[3], BRIDGE[1], PITCH_Y + PLATE[1], x, y)
     label(MET3, "VSSA", 400, -300, half=100)
 
-    # bottom plates: via2 on each plate's strip to its net's metal 2 track, tracks down to one metal 3 bus a net
-    track_of = tracks(sites)
+    # bottom plates: a via2 on each plate's strip to its net's metal 2 track, the tracks down to one metal 3 bus a net
     buses = {net: BUS_TOP - (net - 1) * BUS_PITCH - BUS_WIDTH // 2 for net in range(1, len(WEIGHTS) + 1)}
     right = (SITES - 1) * PITCH_X + PLATE[2]
     for net, middle in buses.items():
-        box(top, MET3, BUS_LEFT, middle - BUS_WIDTH // 2, right, middle + BUS_WIDTH // 2)
+        box(array, MET3, BUS_LEFT, middle - BUS_WIDTH // 2, right, middle + BUS_WIDTH // 2)
         label(MET3, f"BOT{net}", BUS_LEFT + 300, middle)
-    for (column, net), track in track_of.items():
+    middle_of_via = (VIA_LOW + VIA_HIGH) // 2
+    for (column, net), track in tracks(sites).items():
+        x = origin(column + FRAMES, 0)[0] + track
         rows = [row for row in range(ACTIVE) if sites[column, row] == net]
-        x, _ = origin(column + FRAMES, 0)
-        x += track
         for row in rows:
-            _, y = origin(0, row + FRAMES)
-            box(top, VIA2, x - CUT // 2, y + VIA_LOW, x + CUT // 2, y + VIA_HIGH)
-            box(top, MET2, x - LANDING[0], y + VIA_LOW - 85, x + LANDING[0], y + VIA_HIGH + 85)
-        _, highest = origin(0, max(rows) + FRAMES)
-        middle = buses[net]
-        box(top, MET2, x - TRACK_WIDTH // 2, middle, x + TRACK_WIDTH // 2, highest + VIA_HIGH + 85)
-        box(top, VIA2, x - CUT // 2, middle - CUT // 2, x + CUT // 2, middle + CUT // 2)
-        box(top, MET2, x - LANDING[0], middle - LANDING[1], x + LANDING[0], middle + LANDING[1])
+            landing(array, x, origin(0, row + FRAMES)[1] + middle_of_via)
+        highest = origin(0, max(rows) + FRAMES)[1] + middle_of_via + LANDING[1]
+        box(array, MET2, x - TRACK_WIDTH // 2, buses[net], x + TRACK_WIDTH // 2, highest)
+        landing(array, x, buses[net])
 
-    # top plates: one metal 4 strip a row, joined by a spine over the channel at the centre that leaves at the top
-    first, _ = origin(FRAMES, 0)
-    last, _ = origin(FRAMES + ACTIVE - 1, 0)
+    # top plates: a metal 4 strip a row, joined by a spine over the centre channel that leaves at the top
+    first, last = origin(FRAMES, 0)[0], origin(FRAMES + ACTIVE - 1, 0)[0]
     for row in range(FRAMES, FRAMES + ACTIVE):
-        _, y = origin(0, row)
-        box(top, MET4, first + PAD[0], y + PAD[1], last + PAD[2], y + PAD[3])
-    x, _ = origin(SPINE_COLUMN, 0)
-    _, low = origin(0, FRAMES)
-    _, high = origin(0, SITES)
-    box(top, MET4, x + SPINE[0], low + PAD[1], x + SPINE[1], high + 600)
+        y = origin(0, row)[1]
+        box(array, MET4, first + PAD[0], y + PAD[1], last + PAD[2], y + PAD[3])
+    x = origin(SPINE_COLUMN, 0)[0]
+    low, high = origin(0, FRAMES)[1], origin(0, SITES)[1]
+    box(array, MET4, x + SPINE[0], low + PAD[1], x + SPINE[1], high + 600)
     label(MET4, "TOP", x + (SPINE[0] + SPINE[1]) // 2, high + 300)
     return layout
 
