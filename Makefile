@@ -7,9 +7,9 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim venv sim test pytest signoff
+.PHONY: all cosim layout venv sim test pytest signoff
 
-all: cosim
+all: cosim layout
 
 # python packages, made once from requirements.txt
 venv: $(VENV)/ready
@@ -27,7 +27,7 @@ build/majra_cosim.vvp: rtl/majra_cosim.sv $(LOGIC_RTL)
 	$(IVERILOG) -g2012 -s majra_cosim -o $@ rtl/majra_cosim.sv $(LOGIC_RTL)
 
 # the convert bench at typical
-sim: venv cosim
+sim: venv cosim layout
 	signoff sim signoff/majra.toml convert --corner tt --samples 0
 
 # unit tests, then the whole sign-off; its last line is the verdict
@@ -36,12 +36,13 @@ test: pytest signoff
 pytest: venv cosim
 	python3 -m pytest -q tests
 
-signoff: venv cosim
+# the drawn array's own configuration first, which stops here unless it passes or is open
+signoff: venv cosim layout
+	signoff run signoff/cdac_array.toml
 	signoff run signoff/majra.toml
 
 # one side's DAC array, drawn by klayout.db
-.PHONY: layout
 layout: build/gds/cdac_array.gds
 
-build/gds/cdac_array.gds: layout/cdac_array.py majra/weights.py
-	$(PYTHON_EXE) -m layout.cdac_array $@
+build/gds/cdac_array.gds: layout/cdac_array.py majra/weights.py $(VENV)/ready
+	python3 -m layout.cdac_array $@
