@@ -104,3 +104,21 @@ Mismatch samples decided against their own measured weights
    cores. The core now comes first in both decks, and two samples then showed no
    decision that differed. Their offsets reached 5.8 mV, so the offset ramp was
    widened to plus and minus 12 mV.
+
+Mismatch samples were predicted from an offset that their conversions did not show
+   The offset was read on a ramp that both switches tracked, in steps of
+   0.5 mV, so neither the switches' charge injection nor the hold state that
+   a conversion decides in was part of it. It is now found by bisection in
+   eight trials, each sampling a DC input and deciding twice with the top
+   plates floating, which reads it to 0.094 mV in one ngspice session that
+   keeps the sample's mismatch draw across ``alterparam`` and ``reset``.
+
+The bisection read 8.4 mV where the latch turned at 5.7 mV
+   With breakpoints every 0.1 ns after each latch edge, a StrongARM whose
+   mismatch gave it about 20 mV of offset at its own input still decided
+   3 mV of input the wrong way under the sign-off's start-up options, and 11
+   of 12 conversions of that sample missed their prediction. Runs with a
+   0.02 ns maximum step set the reference. Breakpoints every 0.05 ns over
+   2.2 ns in the offset deck, and over 2.8 ns around each conversion's latch
+   edge, agree with it. The breakpoint times are written to ten digits,
+   because six digits resolve only 0.1 ns beyond 10 us.
