@@ -25,7 +25,7 @@ xpreref cm cm qp qn iref vddl 0 preamp
 xpreloop cm cm lp ln iloop vddl 0 preamp
 xpreload cm cm rp rn iload vddl 0 preamp
 
-.save i(vmeas) v(gate) v(return)
+.save i(vmeas) v(gate) v(return) v(vdda) v(xbias.xcore.pull) v(xbias.xcore.stack) v(xbias.xcore.kick)
 
 * Gear integration, because trapezoidal steps ring in the ammeter current by
 * about 1% long after the nodes have settled.
@@ -60,5 +60,23 @@ echo "startup_ns = $&worst"
 echo "startup_ramp_ns = $&ramp_ns"
 echo "startup_pd_ns = $&pd_ns"
 echo "iout_ua = $&iout_ua"
+
+* start-up nodes beyond the rails
+* From just before power-down entry to 500 ns after release. Samples outside the window count as
+* zero, which is also the floor, so the figure is how far any node went above VDDA or below VSSA.
+let pd_span = (time gt 1.99u) * (time lt 3.5u)
+let beyond = 0
+foreach node xbias.xcore.pull xbias.xcore.stack xbias.xcore.kick
+  let above = vecmax((v($node) - v(vdda)) * pd_span)
+  let below = vecmax(-v($node) * pd_span)
+  if above > beyond
+    let beyond = above
+  end
+  if below > beyond
+    let beyond = below
+  end
+end
+let rail_excursion_mv = beyond * 1e3
+echo "rail_excursion_mv = $&rail_excursion_mv"
 .endc
 .end

@@ -95,6 +95,11 @@ cgaten topn 0 15f
 
 .save v(srcp) v(srcn) v(vinp) v(vinn) v(topp) v(topn) v(botp1) v(vcmn) v(vcm_source) i(vsp)
 
+* tight step control
+* The switch turns off in about 0.2 ns. The default truncation error limit steps across that edge,
+* and the sampling error then read between a quarter and twice its converged value.
+.options trtol=1
+
 .control
 tran 1n 5000n
 
@@ -133,8 +138,19 @@ meas tran trial_p find v(topp) at=1500n > /dev/null
 meas tran trial_n find v(topn) at=1500n > /dev/null
 let droop = abs(droop_p_end-droop_p_start)+abs(droop_n_end-droop_n_start)
 
-* msb settling 50 ns after each edge of its bit, against the level 250 ns after
+* sampling error 50 ns after sample falls, bottom plates still at the tracking code
+* track 1 samples minus full scale and track 2 plus full scale
+let source_diff = v(srcp)-v(srcn)
 let top_diff = v(topp)-v(topn)
+meas tran source_minus find source_diff at=899n > /dev/null
+meas tran held_minus find top_diff at=951n > /dev/null
+meas tran source_plus find source_diff at=2974n > /dev/null
+meas tran held_plus find top_diff at=3026n > /dev/null
+let sample_minus = held_minus-source_minus
+let sample_plus = held_plus-source_plus
+let sample_error = (abs(sample_minus)+abs(sample_plus)+abs(abs(sample_minus)-abs(sample_plus)))/2
+
+* msb settling 50 ns after each edge of its bit, against the level 250 ns after
 meas tran fall_early find top_diff at=3587.5n > /dev/null
 meas tran fall_late find top_diff at=3786n > /dev/null
 meas tran rise_early find top_diff at=3837.5n > /dev/null
@@ -166,12 +182,18 @@ meas tran cal_error find v(topn) at=4340n > /dev/null
 let track_lsb = track_max/lsb
 let droop_lsb = droop/lsb
 let settle_lsb = settle/lsb
+let sample_error_lsb = sample_error/lsb
+let sample_minus_mv = sample_minus*1e3
+let sample_plus_mv = sample_plus*1e3
 let c_top_ff = c_top*1e15
 let c_parasitic_ff = c_parasitic*1e15
 echo "ron_max_ohm = $&ron_max"
 echo "track_lsb = $&track_lsb"
 echo "droop_lsb = $&droop_lsb"
 echo "settle_lsb = $&settle_lsb"
+echo "sample_error_lsb = $&sample_error_lsb"
+echo "sample_minus_mv = $&sample_minus_mv"
+echo "sample_plus_mv = $&sample_plus_mv"
 echo "ron_cal_ohm = $&ron_cal"
 echo "c_top_ff = $&c_top_ff"
 echo "c_parasitic_ff = $&c_parasitic_ff"

@@ -1,7 +1,7 @@
 .subckt bootstrap_switch VIN VOUT SAMPLE VDDA VSSA
 
 * sample complement
-xinvp hold SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 2.5 um of gate quickly
+xinvp hold SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4.5 um of gate in about 0.1 ns
 xinvn hold SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for a centred threshold
 
 * main switch
@@ -25,17 +25,22 @@ xclamp_n2 clamp late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xclamp series clamp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the 20 fF middle node in a few ns
 
 * boost capacitor, top plate on the floating node
-xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, so the gate keeps 95% of VDDA
+xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF, so the gate keeps 94% of VDDA with the wide pulldown on it
 
 * precharge while holding
 * hvt, because a plain pmos here drains the boost capacitor by 30 mV a microsecond at ff and 105 C
 * while tracking 1.8 V
-xcharge boost_top gate VDDA boost_top sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills 1 pF in a few ns
-xbottom_low boost_bottom hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the bottom plate down in 1 ns
+xcharge boost_top gate VDDA boost_top sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills 1.2 pF in a few ns
+* the bottom plate is grounded only by the delayed clamp. Grounded with hold, it is pulled down while
+* the gate is still on and draws charge from the input through xinput.
+xbottom_low boost_bottom clamp VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the bottom plate down in 1 ns
 
 * gate off, cascoded because the gate reaches VIN plus VDDA
-xcascode gate VDDA pulldown VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ discharges the gate in about 1 ns
-xgate_low pulldown hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the cascode
+* xgate_high is still on while the gate falls and drains the boost capacitor into this pulldown, which
+* drags the bottom plate and the input with it. At more than twice the width of xgate_high the gate
+* falls below VIN plus a threshold in about 0.1 ns.
+xcascode gate VDDA pulldown VSSA sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gate off in about 0.1 ns
+xgate_low pulldown hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ same as the cascode
 
 * gate on
 xgate_high boost_top lift gate boost_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the 60 fF gate in under 1 ns
