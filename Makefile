@@ -26,3 +26,18 @@ pytest: cosim
 
 signoff: cosim
 	signoff run signoff/majra.toml
+
+# the short benches once at each crossing of process, supply, temperature and passives, outside CI
+.PHONY: crossings
+crossings: cosim
+	mkdir -p build/crossings
+	logs=; \
+	for corner in ss_n40c_1v89 ss_105c_1v71 ff_105c_1v71 ff_n40c_1v89 ss_n40c_1v71_rc_low ff_105c_1v89_rc_high; do \
+	  for bench in bias comparator frontend noise; do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner > $$log 2>&1; \
+	    logs="$$logs $$log"; \
+	  done; \
+	done; \
+	$(PYTHON) -m majra.crossings $$logs > build/crossings/table.rst; status=$$?; \
+	cat build/crossings/table.rst; exit $$status

@@ -1,0 +1,92 @@
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+FIGURES = re.compile(r"(?P<bench>[\w-]+) (?P<corner>[\w-]+): (?P<figures>.+)")
+ROW = re.compile(r"row (?P<name>[\w-]+), (?P<status>[^:]+): (?P<rest>.*)")
+JUDGED = re.compile(r"(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>at (?:most|least) [^)]+)\) at (?P<corner>[\w-]+)")
+
+
+class Unreadable(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    bench: str
+    name: str
+    corner: str
+    met: bool
+    value: str
+    limit: str
+
+
+def read_run(text):
+    lines = [line.strip() for line in text.strip().splitlines()]
+    header = FIGURES.fullmatch(lines[0]) if lines else None
+    if not header:
+        raise Unreadable("no figure line in the log")
+    bench, corner = header["bench"], header["corner"]
+
+    rows = []
+    for line in lines[1:]:
+        found = ROW.fullmatch(line)
+        if not found:
+            continue
+        status = found["status"]
+        if not status.startswith(("met", "missed")):
+            rows.append(Row(bench, found["name"], corner, False, status, ""))
+            continue
+        judged = JUDGED.fullmatch(found["rest"])
+        if not judged or judged["corner"] != corner:
+            raise Unreadable(f"unreadable row: {line}")
+        unit = judged["unit"] or ""
+        rows.append(Row(bench, found["name"], corner, status.startswith("met"), judged["value"],
+                        f"{judged['limit']} {unit}".strip()))
+    if not rows:
+        raise Unreadable(f"{bench} at {corner} printed no row")
+    return rows
+
+
+def shown(row):
+    try:
+        text = f"{float(row.value):.3g}"
+    except ValueError:
+        return row.value
+    return text if row.met else f"{text} (missed)"
+
+
+def table(rows):
+    corners = list(dict.fromkeys(row.corner for row in rows))
+    names = list(dict.fromkeys((row.bench, row.name) for row in rows))
+    cells = {(row.bench, row.name, row.corner): row for row in rows}
+    limits = {(row.bench, row.name): row.limit for row in rows if row.limit}
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in corners]
+    for bench, name in names:
+        lines += [f"   * - {name} ({bench})", f"     - {limits.get((bench, name), '')}"]
+        for corner in corners:
+            row = cells.get((bench, name, corner))
+            lines.append(f"     - {shown(row) if row else 'not run'}")
+    return "\n".join(lines)
+
+
+def main(paths):
+    rows, failures = [], []
+    for path in paths:
+        try:
+            rows += read_run(Path(path).read_text())
+        except (OSError, Unreadable) as error:
+            failures.append(f"{path}: {error}")
+    if rows:
+        print(table(rows))
+    failures += [f"{row.name} ({row.bench}) at {row.corner}: {shown(row)}" for row in rows if not row.met]
+    for failure in failures:
+        print(f"not met: {failure}", file=sys.stderr)
+    return 1 if failures or not rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
