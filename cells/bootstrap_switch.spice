@@ -44,7 +44,7 @@ xgate_low pulldown hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 
 
 * gate on
 xgate_high boost_top lift gate boost_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the 60 fF gate in under 1 ns
-xinput VIN gate boost_bottom VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties 1 pF to VIN with 0.3 ns time constant
+xinput VIN gate boost_bottom VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties 1.2 pF to VIN with a time constant of about 0.35 ns
 
 * pmos gate: VDDA while holding, the bottom plate while tracking
 * the sample-gated path starts the loop and the gate-gated one carries the bottom plate up to VIN
