@@ -7,7 +7,7 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim layout venv sim test pytest signoff
+.PHONY: all cosim layout venv sim test pytest signoff crossings
 
 all: cosim layout
 
@@ -46,3 +46,20 @@ layout: build/gds/cdac_array.gds
 
 build/gds/cdac_array.gds: layout/cdac_array.py majra/weights.py $(VENV)/ready
 	python3 -m layout.cdac_array $@
+
+# the short benches once at each crossing of process, supply, temperature and passives, and convert at two,
+# outside CI; every run has its own folder
+CROSSINGS = ss_n40c_1v89 ss_105c_1v71 ff_105c_1v71 ff_n40c_1v89 ss_n40c_1v71_rc_low ff_105c_1v89_rc_high
+CROSSING_BENCHES = bias comparator frontend noise wake
+CONVERT_CROSSINGS = ss_105c_1v71 ff_105c_1v71
+CROSSING_JOBS ?= 6
+
+crossings: venv cosim layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done; \
+	  for corner in $(CONVERT_CROSSINGS); do echo convert $$corner; done; } | \
+	xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	  --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
+	python3 -m majra.crossings build/crossings/*.log > build/crossings/table.rst; status=$$?; \
+	cat build/crossings/table.rst; exit $$status
