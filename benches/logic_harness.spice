@@ -1,6 +1,6 @@
 * the logic in d_cosim and its bridges; the including deck defines the model logic
 
-alogic [logic_clk logic_rst_n logic_pd logic_start logic_cal logic_comp
+alogic [logic_clk logic_rst_n logic_start logic_cal logic_comp
 + logic_level11 logic_level10 logic_level9 logic_level8 logic_level7 logic_level6
 + logic_level5 logic_level4 logic_level3 logic_level2 logic_level1 logic_level0]
 + [logic_sample logic_cal_sample logic_latch_en
@@ -14,7 +14,8 @@ alogic [logic_clk logic_rst_n logic_pd logic_start logic_cal logic_comp
 * x, and a 0-x-1 clock edge is two rising edges in Verilog. The delay stands
 * for a kit input buffer.
 .model into_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.1n fall_delay=0.1n
-ainputs [clk rst_n pd start comp] [logic_clk logic_rst_n logic_pd logic_start logic_comp] into_logic
+* The logic's reset is the always-on synchroniser's output in the core.
+ainputs [clk released start comp] [logic_clk logic_rst_n logic_start logic_comp] into_logic
 
 * calibration off, level code zero
 atied [0 0 0 0 0 0 0 0 0 0 0 0 0]

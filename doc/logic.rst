@@ -2,11 +2,15 @@ Conversion logic
 ================
 
 The conversion logic sequences tracking, the twelve decisions, calibration
-mode, power-down and wake, and forms the output code from the decisions. It is
+mode and wake, and forms the output code from the decisions. It is
 synthesisable SystemVerilog in three files. ``rtl/majra_ctrl.sv`` holds every
 register, ``rtl/majra_sum.sv`` is the combinational weighted sum, and
-``rtl/majra_logic.sv`` is the top for synthesis. ``rtl/majra_cosim.sv`` wraps
-the top for ngspice's ``d_cosim``.
+``rtl/majra_logic.sv`` is the top for synthesis. This gated logic runs from its
+own rail VDDL, which is switched off in power-down. A few always-on kit cells
+on VDDD release its reset and isolate its outputs (see Power domains).
+``rtl/majra_aon.sv`` describes those cells, ``rtl/majra_digital.sv`` puts them
+around the gated logic for simulation, and ``rtl/majra_cosim.sv`` wraps the
+gated logic alone for ngspice's ``d_cosim``.
 
 Ports
 -----
@@ -15,8 +19,7 @@ Ports
 Port            Dir    Function
 =============== ====== ==========================================================
 clk             in     8 MHz clock
-rst_n           in     Asynchronous reset, active low
-pd              in     Power-down, active high, acts without the clock
+rst_n           in     Asynchronous reset, active low, from the always-on synchroniser
 start           in     Begins a conversion, back-to-back while high
 cal             in     Calibration mode for the conversion that begins
 cal_level[11:0] in     DAC code sampled in calibration mode
@@ -33,7 +36,10 @@ busy            out    High from the start of tracking to the code
 decisions[11:0] out    Decisions of the last conversion, decision 1 in bit 11
 =============== ====== ==========================================================
 
-The N side of the DAC takes the complement of ``dac`` in the analog part.
+These are the ports of ``majra_logic``. ``majra_digital`` has the same outputs
+after isolation, and takes the macro's own RST_N and PD in place of the
+synchronised reset. The N side of the DAC takes the complement of ``dac`` in
+the analog part.
 Each coefficient is an unsigned 12-bit number in output LSBs with two
 fractional bits, so the design value of L_1 (448.75) is stored as 1795.
 
@@ -98,11 +104,11 @@ reset and -0.375 with every decision kept, so the extreme decisions reach
 Mode changes
 ------------
 
-``pd`` and ``rst_n`` are combined into one asynchronous clear of a two-stage
-synchroniser, whose output is the asynchronous reset of every other register.
-Assertion therefore acts at once, without the clock, and release is
-synchronous. The two synchroniser stages count as the first two of the five
-wake cycles, which are the bias start-up allowance.
+PD and RST_N reach the gated logic only through the always-on synchroniser,
+whose output is the asynchronous reset of every register. Assertion therefore
+acts at once, without the clock, and release is synchronous. The two
+synchroniser stages count as the first two of the five wake cycles, which are
+the bias start-up allowance.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +118,7 @@ wake cycles, which are the bias start-up allowance.
      - Defined behaviour
      - Testbench
    * - pd asserted
-     - Every register is cleared at once, with or without a clock. sample, cal_sample, latch_en, valid and busy go low, the DAC goes to m, and code and decisions go to zero. A conversion in flight is abandoned and gives no valid.
+     - The isolation holds every output at its power-down level and the gated logic is cleared at once, with or without a clock, before its rail falls. sample, cal_sample, latch_en, valid and busy are low, the DAC is at m, and code and decisions are zero. A conversion in flight is abandoned and gives no valid.
      - tb_powerdown
    * - pd released
      - Tracking begins five full cycles (625 ns) after the first rising edge that sees the release, and the switches open three cycles later. A release just before a rising edge with start high therefore samples 1 us after the release.
@@ -121,7 +127,7 @@ wake cycles, which are the bias start-up allowance.
      - The same as a long one, including the full wake count.
      - tb_powerdown
    * - pd raised and lowered while clk is stopped
-     - The logic is held cleared, and the full wake count starts at the first rising edge once the clock runs. latch_en falls even if the clock stopped high.
+     - The logic is held cleared with its rail up, and the full wake count starts at the first rising edge once the clock runs. latch_en falls even if the clock stopped high.
      - tb_powerdown
    * - rst_n low
      - The same clear as pd, after which every output is known, with or without a clock. Release is followed by the wake count.
@@ -139,6 +145,55 @@ wake cycles, which are the bias start-up allowance.
      - Every decision reset gives 1023 and every decision kept gives 0, with design coefficients and with coefficients up to the largest that the pins hold.
      - tb_convert, tb_sum
 
+Power domains
+-------------
+
+The gated logic runs from VDDL, which the header ``cells/logic_switch.spice``
+connects to VDDD. The header is an hvt PMOS 480 um wide, whose gate is pulled up
+at once when PD rises and pulled down over about 15 ns when PD falls, so the
+logic's rail charges with an inrush near 5 mA. The always-on cells run from
+VDDD and are placed in ``cells/majra_core.spice`` as two subcircuits,
+``power_gating`` (the header, the synchroniser and the isolation towards the
+analog part) and ``output_isolation`` (the isolation at the macro's pins).
+
+========================= =========================== ================================================================
+Instance                  Kit cell                    Function
+========================= =========================== ================================================================
+xclear                    nor2b_1                     Clears the synchroniser while PD is high or RST_N is low
+xsync_first, xsync_second dfrtp_1                     Synchroniser, whose output RELEASED is the gated logic's reset
+xtie                      conb_1                      Logic 1 into the first stage
+xawake_buf                buf_2                       Drives the isolation from RELEASED, one in each subcircuit
+xiso_*                    lpflow_inputiso0n_1 or 1n_1 Isolation, whose output follows its input while RELEASED is high
+========================= =========================== ================================================================
+
+Each isolation cell holds its output at the level that the gated logic's own
+reset gives, so the release of the isolation together with the reset moves no
+output. The isolation is released with the synchronised reset and not with PD,
+so nothing that the rising rail leaves on the gated outputs reaches the analog
+part or the pins.
+
+============================ ================== =====================
+Outputs                      Level while held   Kit cell
+============================ ================== =====================
+dac bits 11, 7, 5, 2 and 1   1 (the mid code)   lpflow_inputiso1n_1
+other dac bits               0                  lpflow_inputiso0n_1
+sample, cal_sample, latch_en 0                  lpflow_inputiso0n_1
+code, valid, busy, decisions 0 at the pins      lpflow_inputiso0n_1
+============================ ================== =====================
+
+When PD rises, the header turns off, the synchroniser is cleared, and the
+isolation closes in 0.7 ns at the slow corner without the clock. When PD
+falls, the header turns on at once, and the synchroniser lets the reset and the
+isolation go at the second rising edge of CLK. A release 2 ns before an edge
+leaves VDDL 127 ns to rise, and ``benches/powerup.sp`` shows it within 5% of
+VDDD in 23 ns at the slow corner, with the logic's estimated capacitance and
+its decap as the load.
+
+``benches/wake.sp`` holds VDDL at VSSD inside power-down and moves it only
+while the header is off, so the header's current bounds what the gated logic
+can draw in power-down, and the synthesised logic need not be simulated as
+transistors.
+
 Cosimulation
 ------------
 
@@ -151,14 +206,18 @@ first node of each ``d_cosim`` port list is the vector's most significant bit.
 ======= ============ ======= ============
 Input   Signal       Output  Signal
 ======= ============ ======= ============
-17      clk          26      sample
-16      rst_n        25      cal_sample
-15      pd           24      latch_en
-14      start        23:12   dac[11:0]
-13      cal          11      busy
-12      comp         10      valid
-11:0    cal_level    9:0     code[9:0]
+16      clk          26      sample
+15      rst_n        25      cal_sample
+14      start        24      latch_en
+13      cal          23:12   dac[11:0]
+12      comp         11      busy
+11:0    cal_level    10      valid
+\                    9:0     code[9:0]
 ======= ============ ======= ============
+
+In the decks the logic's ``rst_n`` comes through a bridge from RELEASED, the
+output of the synchroniser simulated as transistors, and the outputs reach the
+analog part through the isolation cells.
 
 ============== ===========================================================================
 Plusarg        Meaning
@@ -193,9 +252,15 @@ Verification
 
 ``make test`` runs ``tests/test_logic.py``, which compiles each testbench in
 ``tests/logic`` with ``iverilog -g2012`` and fails on any compiler message, a
-FAIL or UNKNOWN line, or a missing PASS line. Each testbench drives the top
-with a behavioural comparator that resets a trial above the level held at
-sampling. Every conversion is checked twice a cycle against the timing above,
+FAIL or UNKNOWN line, or a missing PASS line. The always-on cells come from the
+kit's functional models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with
+``FUNCTIONAL`` defined and ``UNIT_DELAY`` defined empty, which compile without
+a warning). Each testbench drives ``majra_digital`` with a behavioural
+comparator that resets a trial above the level held at sampling. In
+``majra_digital`` every output of the gated logic is x while its rail is down,
+so the isolation alone keeps the pins known. The rail comes up 50 ns after PD
+falls, more than twice what the power-up deck shows, and goes down 1 ns after
+PD rises. Every conversion is checked twice a cycle against the timing above,
 and every output is checked for x and z at each clock and control edge.
 
 ============== ================================================================================
@@ -204,12 +269,13 @@ Testbench      Covers
 tb_convert     Eight back-to-back conversions, including both tie outcomes and the extremes
 tb_sum         The adder alone: the tie, rounding and clamping, and 4000 random cases
 tb_reset       Known outputs right after reset, with and without a clock, and the wake count
-tb_powerdown   Power-down in a conversion, a short pulse, and pd with the clock stopped
+tb_powerdown   Power-down in a conversion, a short pulse, and pd with the clock stopped, with
+               the rail off and the reset held until the second edge after release
 tb_start       Idle with start low, start lowered or pulsed inside a conversion, start in wake
 tb_calibration Calibration conversions and changes of cal and cal_level inside conversions
 ============== ================================================================================
 
 ``tests/logic/cosim_smoke.sp`` runs the wrapper in ``d_cosim`` with real
-bridges for one conversion after power-down release, with a behavioural
+bridges for one conversion after its reset lets go, with a behavioural
 comparator in the deck, and ``tests/test_logic.py`` checks its timing, code and
 record against the same trial-and-reset reference.

@@ -43,7 +43,7 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              "vpd pd_source 0 0", "rpd pd_source pd 50", "cpd pd 0 10f",
              f"vstart start_source 0 {vdd}", "rstart start_source start 50", "cstart start 0 10f", "",
              *timestep_grid([start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)], LATCH_WINDOW),
-             "xcore inp inn vcm vref vdda 0 vddd 0 pd sample cal_sample latch_en",
+             "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
              ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):

@@ -14,7 +14,8 @@ from .sar import code, decide, raw_code
 from .weights import MID, UNITS
 
 KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
-       "sky130_fd_sc_hd__inv_1"]
+       "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__nor2b_1", "sky130_fd_sc_hd__dfrtp_1",
+       "sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_inputiso1n_1"]
 
 
 def coefficients_from_steps(steps, codes=1024):

@@ -1,20 +1,32 @@
 """The logic bench for signoff: the Icarus reset test, counting outputs unknown after reset."""
 
+import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-RTL = ["rtl/majra_ctrl.sv", "rtl/majra_sum.sv", "rtl/majra_logic.sv"]
+RTL = ["rtl/majra_ctrl.sv", "rtl/majra_sum.sv", "rtl/majra_logic.sv", "rtl/majra_aon.sv", "rtl/majra_digital.sv"]
+KIT_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v", "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
+# the kit's functional models, with the unit delay defined empty, compile without a warning
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 RESET_TEST = "tests/logic/tb_reset.sv"
+
+
+def compile_command(root, bench, image):
+    """Icarus's command for one testbench with the RTL and the kit's models of the always-on cells."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    pdk = Path(os.environ["PDK_ROOT"])
+    return ["iverilog", "-g2012", *KIT_DEFINES, "-I", str(root / "tests/logic"), "-s", Path(bench).stem, "-o", str(image),
+            str(bench), *(str(root / name) for name in RTL), *(str(pdk / name) for name in KIT_MODELS)]
 
 
 def run_reset_test(root):
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "tb_reset.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(root / "tests/logic"), "-s", "tb_reset", "-o", str(image),
-                                   str(root / RESET_TEST), *(str(root / name) for name in RTL)], capture_output=True, text=True)
+        compiled = subprocess.run(compile_command(root, root / RESET_TEST, image), capture_output=True, text=True)
         if compiled.returncode or (compiled.stdout + compiled.stderr).strip():
             raise RuntimeError("the reset test did not compile cleanly: " + (compiled.stdout + compiled.stderr).strip()[:300])
         done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)

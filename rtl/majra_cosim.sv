@@ -2,9 +2,10 @@
 
 // ngspice's icarus shim carries at most 32 bits a port, so the logic is
 // reached through one vector each way and the coefficients come in as a
-// plusarg
+// plusarg. Only the gated logic runs here, and its reset comes from the
+// always-on synchroniser, which the decks simulate as transistors.
 module majra_cosim (
-  input  wire [17:0] digital_in,
+  input  wire [16:0] digital_in,
   output wire [26:0] digital_out
 );
 
@@ -19,9 +20,8 @@ module majra_cosim (
   logic [11:0]  decisions;
 
   majra_logic logic_core (
-    .clk        (digital_in[17]),
-    .rst_n      (digital_in[16]),
-    .pd         (digital_in[15]),
+    .clk        (digital_in[16]),
+    .rst_n      (digital_in[15]),
     .start      (digital_in[14]),
     .cal        (digital_in[13]),
     .comp       (digital_in[12]),

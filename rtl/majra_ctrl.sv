@@ -1,7 +1,6 @@
 module majra_ctrl (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        pd,
   input  logic        start,
   input  logic        cal,
   input  logic [11:0] cal_level,
@@ -24,9 +23,9 @@ module majra_ctrl (
   localparam logic [3:0] FIRST_DECISION = 4'd4;
   localparam logic [3:0] LAST_CYCLE = 4'd15;
 
-  // the two synchroniser stages count as the first two of the five wake
-  // cycles, so tracking starts five full cycles after the first rising edge
-  // that sees the release
+  // the always-on synchroniser's two stages count as the first two of the
+  // five wake cycles, so tracking starts five full cycles after the first
+  // rising edge that sees the release of power-down
   localparam logic [3:0] WAKE_LAST = 4'd3;
 
   typedef enum logic [1:0] {
@@ -41,24 +40,9 @@ module majra_ctrl (
   logic [11:0] level;
   logic        gate;
 
-  // power-down and reset
-  // both act without the clock, and the synchroniser's output is the
-  // asynchronous reset of every other register
-  logic       hold;
-  logic [1:0] wake_sync;
-  logic       released;
-
-  assign hold = pd | ~rst_n;
-  assign released = wake_sync[1];
-
-  always_ff @(posedge clk or posedge hold) begin
-    if (hold)
-      wake_sync <= 2'b00;
-    else
-      wake_sync <= {wake_sync[0], 1'b1};
-  end
-
   // sequencing on the rising edge
+  // rst_n is the always-on synchroniser's output, asserted at once by power-down
+  // or reset and released just after a rising edge of clk
   logic finishing;
   logic begin_conversion;
 
@@ -66,8 +50,8 @@ module majra_ctrl (
   assign begin_conversion = start && ((state == IDLE) || finishing ||
                                       ((state == WAKE) && (cycle == WAKE_LAST)));
 
-  always_ff @(posedge clk or negedge released) begin
-    if (!released) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       state <= WAKE;
       cycle <= 4'd0;
       cal_mode <= 1'b0;
@@ -121,8 +105,8 @@ module majra_ctrl (
   // in calibration mode the level reaches the DAC at the falling edge of
   // cycle 0, because each DAC bit is a single falling-edge register to keep
   // the bottom plates free of glitches
-  always_ff @(negedge clk or negedge released) begin
-    if (!released) begin
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       dac <= MID;
       gate <= 1'b0;
       decided <= 12'd0;

@@ -1,7 +1,6 @@
 module majra_logic (
   input  logic         clk,
   input  logic         rst_n,
-  input  logic         pd,
   input  logic         start,
   input  logic         cal,
   input  logic [11:0]  cal_level,
@@ -23,7 +22,6 @@ module majra_logic (
   majra_ctrl ctrl (
     .clk        (clk),
     .rst_n      (rst_n),
-    .pd         (pd),
     .start      (start),
     .cal        (cal),
     .cal_level  (cal_level),

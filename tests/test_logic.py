@@ -6,11 +6,11 @@ import pytest
 
 from majra import sar
 from majra.conversion_run import coefficient_hex
+from majra.logic_bench import compile_command
 from majra.weights import MID, WEIGHTS, design_coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH_DIR = ROOT / "tests" / "logic"
-RTL = [ROOT / "rtl" / name for name in ("majra_ctrl.sv", "majra_sum.sv", "majra_logic.sv")]
 BENCHES = sorted(BENCH_DIR.glob("tb_*.sv"))
 SMOKE_DECK = BENCH_DIR / "cosim_smoke.sp"
 SMOKE_RECORD = ROOT / "build" / "cosim_smoke_record.txt"
@@ -42,10 +42,7 @@ def test_benches_found():
 @pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)
 def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench.stem}.vvp"
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(BENCH_DIR), "-s", bench.stem, "-o", str(image),
-         str(bench), *map(str, RTL)],
-        capture_output=True, text=True)
+    compiled = subprocess.run(compile_command(ROOT, bench, image), capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     assert not (compiled.stdout + compiled.stderr).strip(), compiled.stdout + compiled.stderr
 
@@ -61,7 +58,7 @@ def test_bench(bench, tmp_path):
 
 def test_constants_follow_the_weights():
     mid = "".join(map(str, MID))
-    for name in ("majra_ctrl.sv", "majra_sum.sv"):
+    for name in ("majra_ctrl.sv", "majra_sum.sv", "majra_aon.sv"):
         text = (ROOT / "rtl" / name).read_text()
         assert f"MID = 12'b{mid[:4]}_{mid[4:8]}_{mid[8:]}" in text, name
 
@@ -93,9 +90,8 @@ def test_cosim_smoke():
              else value for name, value in figures(log).items()}
 
     # wake, tracking and sampling
-    assert 0 < found["first_edge"] - found["pd_release"] < 2
-    assert found["track_start"] - found["first_edge"] == pytest.approx(5 * PERIOD_NS, abs=1)
-    assert found["sampled"] - found["pd_release"] == pytest.approx(1000, abs=2)
+    assert found["first_edge"] - found["reset_release"] == pytest.approx(PERIOD_NS - 1, abs=1)
+    assert found["track_start"] - found["first_edge"] == pytest.approx(3 * PERIOD_NS, abs=1)
     assert found["sampled"] - found["track_start"] == pytest.approx(3 * PERIOD_NS, abs=0.2)
     assert found["cal_sample_peak"] < 0.1
 

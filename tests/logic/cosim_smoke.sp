@@ -1,4 +1,4 @@
-majra logic through d_cosim, one conversion after power-down release
+majra logic through d_cosim, one conversion after its reset lets go
 
 .param vdd = 1.8
 .param level = 400.5
@@ -9,7 +9,7 @@ majra logic through d_cosim, one conversion after power-down release
 + sim_args=["build/majra_cosim.vvp" "+coef+7033f023613f0b4065039020013009006003"
 + "+record+build/cosim_smoke_record.txt"]
 
-alogic [logic_clk logic_rst_n logic_pd logic_start logic_cal logic_comp
+alogic [logic_clk logic_rst_n logic_start logic_cal logic_comp
 + logic_level11 logic_level10 logic_level9 logic_level8 logic_level7 logic_level6
 + logic_level5 logic_level4 logic_level3 logic_level2 logic_level1 logic_level0]
 + [logic_sample logic_cal_sample logic_latch_en
@@ -24,7 +24,7 @@ alogic [logic_clk logic_rst_n logic_pd logic_start logic_cal logic_comp
 * x, and a 0-x-1 clock edge is two rising edges in Verilog. The delay stands
 * for a kit input buffer.
 .model into_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.1n fall_delay=0.1n
-ainputs [clk rst_n pd start comp] [logic_clk logic_rst_n logic_pd logic_start logic_comp] into_logic
+ainputs [clk rst_n start comp] [logic_clk logic_rst_n logic_start logic_comp] into_logic
 
 * calibration off, level code zero
 atied [0 0 0 0 0 0 0 0 0 0 0 0 0]
@@ -43,16 +43,14 @@ aoutputs [logic_sample logic_cal_sample logic_latch_en
 + busy valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] out_of_logic
 
 * stimulus
-* Power-down is released 1 ns before the 50% point of a rising clock edge.
+* The reset stands for the always-on synchroniser's output, which lets go just
+* after a rising clock edge.
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 cclock clk 0 10f
-vreset reset_source 0 pwl(0 0 10n 0 11n {vdd})
+vreset reset_source 0 pwl(0 0 126n 0 127n {vdd})
 rreset reset_source rst_n 50
 creset rst_n 0 10f
-vpd pd_source 0 pwl(0 {vdd} 124n {vdd} 125n 0)
-rpd pd_source pd 50
-cpd pd 0 10f
 vstart start_source 0 pwl(0 0 10n 0 11n {vdd} 1500n {vdd} 1501n 0)
 rstart start_source start 50
 cstart start 0 10f
@@ -71,8 +69,8 @@ bcode code 0 v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*
 
 .control
 tran 0.1n 3u
-meas tran pd_release when v(pd)=0.9 fall=1
-meas tran first_edge when v(clk)=0.9 rise=2
+meas tran reset_release when v(rst_n)=0.9 rise=1
+meas tran first_edge when v(clk)=0.9 rise=3
 meas tran track_start when v(sample)=0.9 rise=1
 meas tran sampled when v(sample)=0.9 fall=1
 meas tran first_trial when v(dac7)=0.9 fall=1

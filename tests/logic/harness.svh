@@ -23,7 +23,7 @@
   wire        busy;
   wire [11:0] decisions;
 
-  majra_logic dut (
+  majra_digital dut (
     .clk        (clk),
     .rst_n      (rst_n),
     .pd         (pd),

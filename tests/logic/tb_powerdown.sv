@@ -11,7 +11,31 @@ module tb_powerdown;
   task automatic expect_powered_down(input string what);
     check(outputs_known(), {what, ": an output is unknown"});
     check(!sample && !cal_sample && !latch_en && !valid && !busy, {what, ": not in power-down"});
+    check(dac == MID && code == 10'd0 && decisions == 12'd0, {what, ": outputs not at their power-down levels"});
   endtask
+
+  // the pins stay known only through the isolation while the rail is off
+  task automatic expect_rail_off(input string what);
+    check(!dut.powered && !dut.released, {what, ": the rail is up or the logic is out of reset"});
+    check($isunknown(dut.gated_dac) && $isunknown(dut.gated_valid), {what, ": the gated outputs are known with the rail off"});
+  endtask
+
+  // the logic's reset lets go at the second rising edge after release, with its rail up
+  int edges_since_release = 0;
+
+  always @(negedge pd or posedge rst_n)
+    edges_since_release = 0;
+
+  always @(posedge clk)
+    if (!pd && rst_n)
+      edges_since_release++;
+
+  always @(posedge dut.powered)
+    check(!dut.released, "the rail came up with the logic out of reset");
+
+  always @(posedge dut.released)
+    #0.01 check(dut.powered && edges_since_release == 2,
+                $sformatf("the logic's reset let go at edge %0d after release, rail up %b", edges_since_release, dut.powered));
 
   task automatic power_down(input string what);
     interruptions++;
@@ -45,6 +69,7 @@ module tb_powerdown;
     power_down("power-down during a latch pulse");
     cycles(4);
     #1 expect_powered_down("held in power-down");
+    expect_rail_off("held in power-down");
     cycles(1);
     #(PERIOD - 1.0);
     pd = 1'b0;
@@ -66,9 +91,11 @@ module tb_powerdown;
     #10 clock_running = 1'b0;
     #20 check(clk && latch_en, "the clock did not stop high in a latch pulse");
     power_down("power-down with the clock stopped");
-    #300 pd = 1'b0;
+    #300 expect_rail_off("power-down with the clock stopped");
+    pd = 1'b0;
     released = $realtime;
     #300 expect_powered_down("released with the clock stopped");
+    check(dut.powered && !dut.released, "released with the clock stopped: the rail is down or the reset let go");
     clock_running = 1'b1;
     wake("pd raised and lowered with the clock stopped");
     start = 1'b0;
