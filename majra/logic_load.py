@@ -1,10 +1,3 @@
-"""Capacitance that the gated logic puts on VDDL, an estimate from its synthesised cells' devices.
-
-The logic is synthesised onto sky130_fd_sc_hd with Yosys, and the gate and diffusion capacitance
-of every transistor of every cell is summed from the kit's netlists. Each gate and each diffusion
-is counted as charged from the rail, which overstates what a rising rail has to charge.
-"""
-
 import os
 import re
 import subprocess
@@ -62,7 +55,8 @@ def cell_counts(stat):
 
 
 def capacitance(counts, cells, units):
-    """Total gate and diffusion capacitance in farads.
+    """Total gate and diffusion capacitance in farads, every gate and diffusion counted as charged
+    from the rail, which overstates what a rising rail has to charge.
 
     cells maps each cell to its transistors; units maps each device to its gate capacitance per
     square micron and per micron of width, and its diffusion capacitance per micron of width.

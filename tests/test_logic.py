@@ -127,3 +127,19 @@ def test_reset_bench_refuses_a_cut_report(output):
     from majra.logic_bench import unknown_outputs
     with pytest.raises(RuntimeError):
         unknown_outputs(output)
+
+
+def test_compile_command_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError):
+        compile_command(ROOT, BENCH_DIR / "tb_reset.sv", tmp_path / "tb_reset.vvp")
+
+
+def test_compile_command_names_the_kit_models(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    command = compile_command(ROOT, BENCH_DIR / "tb_reset.sv", tmp_path / "tb_reset.vvp")
+    assert command[command.index("-s") + 1] == "tb_reset"
+    assert "-DFUNCTIONAL" in command and "-DUNIT_DELAY=" in command
+    assert command[-2:] == ["/kit/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+                            "/kit/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
+    assert str(ROOT / "rtl" / "majra_aon.sv") in command and str(ROOT / "rtl" / "majra_digital.sv") in command
