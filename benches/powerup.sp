@@ -46,7 +46,7 @@ xpins vddd 0 released vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vdd
 * device models, 19.0 pF at ss. That counts every gate and diffusion as charged from
 * the rail, which overstates the load.
 cload vddl 0 19p
-* Its decap is 120 decap_12 cells (1,800 um2, about 6.7 pF), about what the rows hold
+* Its decap is 120 decap_12 cells (1,800 um2, about 6.2 pF), about what the rows hold
 * beside the cells at 85% placement density.
 xdecap 0 0 vddl vddl sky130_fd_sc_hd__decap_12 m=120
 .ic v(vddl)=0

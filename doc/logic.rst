@@ -150,7 +150,7 @@ Power domains
 
 The gated logic runs from VDDL, which the header ``cells/logic_switch.spice``
 connects to VDDD. The header is an hvt PMOS 480 um wide, whose gate is pulled up
-at once when PD rises and pulled down over about 15 ns when PD falls, so the
+at once when PD rises and pulled down over 30 to 45 ns when PD falls, so the
 logic's rail charges with an inrush near 5 mA. The always-on cells run from
 VDDD and are placed in ``cells/majra_core.spice`` as two subcircuits,
 ``power_gating`` (the header, the synchroniser and the isolation towards the
