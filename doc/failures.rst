@@ -122,3 +122,46 @@ The bisection read 8.4 mV where the latch turned at 5.7 mV
    2.2 ns in the offset deck, and over 2.8 ns around each conversion's latch
    edge, agree with it. The breakpoint times are written to ten digits,
    because six digits resolve only 0.1 ns beyond 10 us.
+
+The bootstrapped switch loaded its input as it turned off
+   The boost capacitor's bottom plate was grounded by the same signal that
+   started to pull the gate down, so for about 0.1 ns the input drove the
+   plate through the still-open input device, and the device that lifts the
+   gate drained the capacitor into the input while the gate fell. At fast the
+   differential sampling error at full scale was 1.13 mV (0.33 LSB). The
+   bottom plate now follows the delayed clamp, the gate pulldown is 4.5 um
+   wide so the gate leaves VIN within 0.1 ns, and the boost capacitor grew to
+   24 x 24 um to keep the on-resistance. The error is 0.27 mV at fast.
+
+The front-end bench stepped over the switch's turn-off
+   With the default truncation error limit, ngspice crossed the 0.2 ns
+   turn-off of the bootstrapped switch in one step and read a quarter of the
+   sampling error. The bench runs with ``trtol=1``, which agrees with a run at
+   a 0.02 ns maximum step.
+
+The front-end bench ran at 1.8 V at every corner
+   A ``.param vdd=1.8`` line in the deck came after the corner's parameters,
+   and ngspice keeps the last definition. The line is gone, so the bench runs
+   at 1.71 V at slow and 1.89 V at fast.
+
+A bias start-up node left the rails in power-down
+   The start-up pull-up was two long devices in series, both switched by PD,
+   so the node between them floated. PD's edges put channel charge on it, and
+   it reached 0.9 V above VDDA at power-down entry and tens of volts below
+   ground at release in simulation. Switching only the upper device, or a short
+   switch above the pair, left a floating node all the same. Both long devices
+   are now always on and one short switch at the foot is the only device that
+   PD turns off, so no start-up node goes more than 73 mV beyond the rails.
+
+The logic's rail drew 35 mA when it turned on
+   A header driven as fast as a kit buffer charged the logic's 25 pF in a few
+   nanoseconds. Its gate now falls through a long pull-down, which limits the
+   inrush to about 5 mA and the dip on VDDD to 6 mV, and the rail still reaches
+   95% in 23 ns at slow, well before the synchroniser lets the reset go.
+
+Unknown outputs reached the pins in the logic's test
+   The test's model of the gated rail fell at the same instant as PD, and with
+   the kit's zero-delay cell models the unknowns passed the isolation cells in
+   the same time step. The model's rail now falls 1 ns after PD. The
+   transistor isolation closes 0.4 to 0.7 ns after PD, and the real rail takes
+   microseconds to fall.
