@@ -107,3 +107,105 @@ run that covers it.
        adder's own resolution, which still leaves three eighths on each side
        of the rounding.
      - ``tests/test_measurements.py`` (placed inputs convert to their codes)
+
+Second review
+-------------
+
+The first cut was read again from its netlists, benches and waveforms, and the
+plan's new parts (the power domains and the drawn array) were reviewed from the
+requirements, the limits and the plan alone. Each finding below has its fix in
+the design and a test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - The power-down figure left out VDDD, where the synthesised logic leaks
+       about 6 uA at ff, 100 C and 1.95 V by the kit's Liberty.
+     - high
+     - The logic sits on VDDL behind the header ``logic_switch``, with
+       always-on isolation and a synchroniser of PD release on VDDD. The
+       figure sums VDDA, VDDD and VREF.
+     - Row ``powerdown_current`` (wake bench, ``pd_current_ua`` with its
+       share by supply); ``tests/logic/tb_powerdown.sv``
+   * - S2
+     - The bootstrapped switch loaded its input while turning off, 1.05 mV
+       differential at full scale at fast, and caused one decision miss.
+     - medium
+     - The boost capacitor's bottom plate follows the delayed clamp, and a
+       wider gate pulldown turns the gate off within 0.1 ns.
+     - Row ``sampling_error`` (front-end bench); row ``decision_misses`` at
+       every corner
+   * - S3
+     - A bias start-up node floated beyond the rails in power-down.
+     - low
+     - The long pull-up devices are always on and one short switch at the
+       foot is the only device that PD turns off.
+     - Row ``startup_rails`` (bias bench); the planted fault
+       ``bias_pullup_switched``
+   * - S4
+     - The power-down current was averaged while floating nodes still moved.
+     - low
+     - The average starts 1.5 us after PD, and a second window 1 us later is
+       printed with the drift between them.
+     - Wake bench (``pd_current_ua``, ``pd_current_late_ua``,
+       ``pd_drift_ua``)
+   * - S5
+     - The offset was read on a tracking ramp in 0.5 mV steps, so mismatch
+       samples were predicted from an offset that their conversions did not
+       show.
+     - low
+     - A bisection of eight sampled decisions reads the offset to 0.094 mV
+       with the top plates floating, in the session that keeps the sample's
+       draw. The latch's decision is stepped at 0.05 ns.
+     - Rows ``decision_misses`` and ``decision_misses_mismatch`` (convert
+       bench, every corner and three samples)
+   * - S6
+     - Eight placed inputs cannot show code widths.
+     - medium
+     - A histogram of the model on a slow ramp, for the datasheet.
+     - Not built yet (``datasheet`` and ``model`` in ``signoff/pending``)
+   * - S7
+     - Six weights are odd and cannot be placed in point-symmetric pairs on
+       an even grid.
+     - medium
+     - The odd leftovers are paired with each other across the centre, and
+       the layout script stops when a weight of six units or more lies more
+       than 0.05 pitch from the centre (the largest is 0.012).
+     - ``make layout``
+   * - S8
+     - A capacitance row would fail correct arrays, because a weight's own
+       wiring can add half a unit.
+     - high
+     - The array's row counts MIM units between TOP and each bottom-plate
+       net in the extracted netlist. Capacitance ratios are printed. LVS
+       also fails a unit moved at the MSB, on device area.
+     - Row ``units`` in ``signoff/cdac_array.toml``; the planted fault
+       ``cdac_array_msb_unit_on_bot2``
+   * - S9
+     - The gate-level logic cannot be read by ngspice in CI time.
+     - high
+     - The gated logic's power-down share is the header's current with VDDL
+       held at VSSD, an upper bound. No gate-level netlist is simulated.
+     - Wake bench (``pd_header_ua``); CI's printed run time
+   * - S10
+     - No bench showed the gated rail rising before the logic's reset lets
+       go.
+     - medium
+     - A deck of the header, the synchroniser and the isolation with the
+       logic's estimated capacitance and decap, PD released 2 ns before a
+       clock edge.
+     - Row ``logic_rail_powerup`` (power-up deck, every corner)
+   * - S11
+     - The always-on cells' power-down budget was low.
+     - low
+     - Budgeted at 0.35 uA. The transistor figure at fast is 0.44 uA on
+       VDDD, half of it the running clock toggling the synchroniser, and the
+       total still holds the 2 uA limit.
+     - Row ``powerdown_current``
