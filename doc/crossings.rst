@@ -12,10 +12,10 @@ crossings, outside CI.
 Corners
 -------
 
-``signoff/crossings.toml`` includes the sign-off configuration and adds the six
+``benches/crossings.toml`` includes the sign-off configuration and adds the six
 corners below. Every row without a ``corners`` key runs at them as well, so the
-crossings judge the same rows with the same limits. Rows bound to one corner
-(such as the active current at typical) do not run there. Every crossing keeps
+crossings judge the same rows with the same limits. It is kept out of
+``signoff/``, where CI runs every configuration whole. Every crossing keeps
 VREF at 1.8 V and VCM at 0.9 V.
 
 ======================== ========= ====== =========== =========================
@@ -31,64 +31,70 @@ ff_105c_1v89_rc_high     ff        1.89 V 105 C       high
 
 The benches are ``bias`` (bias start-up, loop stability and the start-up nodes
 in power-down), ``comparator`` (preamplifier and StrongARM decisions),
-``frontend`` (bootstrapped and calibration switches, DAC array and drivers) and
-``noise`` (the preamplifier's ``.noise`` estimate). The ``wake`` and ``convert``
-benches are not run at the crossings yet, so the converter's function, wake and
-power-down rows have no figure there.
+``frontend`` (bootstrapped and calibration switches, DAC array and drivers),
+``noise`` (the preamplifier's ``.noise`` estimate) and ``wake`` (power-down
+current, power-down in mid-conversion and the conversion 1 us after release) at
+every crossing, and ``convert`` (twelve transistor conversions) at the two hot
+crossings with the low supply, ss_105c_1v71 and ff_105c_1v71. Rows that a
+locked ``corners`` key binds to one corner are printed at a crossing too, and
+are judged there by the same limit.
 
 Running
 -------
 
-``make crossings`` runs ``signoff sim signoff/crossings.toml BENCH --corner
-CORNER`` for every bench at every crossing, one after another, and keeps each
-log in ``build/crossings/``. ``majra/crossings.py`` then gathers the rows that
+``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --corner
+CORNER`` for each bench and crossing, five at a time, each in its own folder
+under ``build/crossings/``. ``majra/crossings.py`` then gathers the rows that
 signoff judged in those logs into ``build/crossings/table.rst``. The target
-fails when a row was missed or a run printed no result. The 24 runs take about
-240 CPU seconds.
+fails when a row was missed or a run printed no result, except for rows that
+``signoff/pending`` lists as not built yet, which show as pending. The 32 runs
+took 25 minutes on eight shared cores, of which each convert run took about
+500 CPU seconds for its twelve conversions.
 
 Results
 -------
 
-All figures come from the schematics with estimated wire loads. The table is
-the output of ``make crossings`` run on 20 December 2026. Every row was met at
-every crossing. The closest is the sampling error of the bootstrapped switches
-at ff_n40c_1v89, 0.090 LSB against 0.1 LSB.
+The figures come from the schematics with the drawn DAC array extracted. The
+table is the output of ``make crossings`` run on 20 December 2026. Every row
+was met at every crossing, and the calibrated rows that wait for the model show
+as pending. The closest is the sampling error of the bootstrapped switches at
+ff_n40c_1v89, 0.083 LSB against 0.1 LSB.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - ss_n40c_1v89
-     - ss_105c_1v71
      - ff_105c_1v71
-     - ff_n40c_1v89
-     - ss_n40c_1v71_rc_low
      - ff_105c_1v89_rc_high
+     - ff_n40c_1v89
+     - ss_105c_1v71
+     - ss_n40c_1v71_rc_low
+     - ss_n40c_1v89
    * - startup (bias)
      - at most 600 ns
-     - 76.9
-     - 92.5
      - 81.2
-     - 68.7
-     - 88
      - 76.2
+     - 68.7
+     - 92.5
+     - 88
+     - 76.9
    * - stability (bias)
      - at most -2 dB
-     - -5.14
-     - -4.99
      - -5.25
-     - -5.35
-     - -4.84
      - -5.51
+     - -5.35
+     - -4.99
+     - -4.84
+     - -5.14
    * - startup_rails (bias)
      - at most 200 mV
-     - 62.4
-     - 68.5
      - 66.3
-     - 57.3
-     - 52.4
      - 72.2
+     - 57.3
+     - 68.5
+     - 52.4
+     - 62.4
    * - comparator_decisions (comparator)
      - at most 0
      - 0
@@ -99,49 +105,137 @@ at ff_n40c_1v89, 0.090 LSB against 0.1 LSB.
      - 0
    * - decision_time (comparator)
      - at most 5 ns
-     - 0.322
-     - 0.467
      - 0.32
-     - 0.223
-     - 0.417
      - 0.261
+     - 0.223
+     - 0.467
+     - 0.417
+     - 0.322
+   * - linearity (convert)
+     - 
+     - pending
+     - not run
+     - not run
+     - pending
+     - not run
+     - not run
+   * - agreement (convert)
+     - 
+     - pending
+     - not run
+     - not run
+     - pending
+     - not run
+     - not run
+   * - function_tt (convert)
+     - at most 1 LSB
+     - 0.65
+     - not run
+     - not run
+     - 0.649
+     - not run
+     - not run
+   * - function (convert)
+     - at most 1.5 LSB
+     - 0.65
+     - not run
+     - not run
+     - 0.649
+     - not run
+     - not run
+   * - active_current (convert)
+     - at most 250 uA
+     - 56.3
+     - not run
+     - not run
+     - 59.9
+     - not run
+     - not run
+   * - upward_trial (convert)
+     - at most 0.5 unit
+     - 0
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
+   * - decision_misses (convert)
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
+   * - overrange (convert)
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
    * - dac_settling (frontend)
      - at most 0.1 LSB
-     - 0.000597
-     - 0.00114
-     - 0.000171
-     - 5.69e-05
-     - 8.53e-05
-     - 0.000171
+     - 0.000256
+     - 0.000313
+     - 0.000256
+     - 0.00432
+     - 0.000853
+     - 0.00333
    * - hold_droop (frontend)
      - at most 0.1 LSB
-     - 0.000289
-     - 0.0375
-     - 0.0388
-     - 0.000307
-     - 0.000298
-     - 0.0321
+     - 0.0367
+     - 0.0309
+     - 1.93e-05
+     - 0.0356
+     - 0.00036
+     - 0.000115
    * - top_parasitic (frontend)
      - at most 200 fF
-     - 136
-     - 137
-     - 135
-     - 134
-     - 136
-     - 135
+     - 119
+     - 119
+     - 119
+     - 121
+     - 121
+     - 121
    * - sampling_error (frontend)
      - at most 0.1 LSB
-     - 0.0438
-     - 0.0441
-     - 0.0759
-     - 0.0896
-     - 0.0657
-     - 0.0589
+     - 0.0728
+     - 0.0566
+     - 0.0833
+     - 0.0432
+     - 0.0623
+     - 0.0461
    * - noise (noise)
      - at most 0.5 mV
-     - 0.152
-     - 0.212
      - 0.214
-     - 0.153
-     - 0.166
      - 0.197
+     - 0.153
+     - 0.212
+     - 0.166
+     - 0.152
+   * - wake (wake)
+     - at most 1 LSB
+     - 3.27e-05
+     - 0.000135
+     - 0.000101
+     - 0.000165
+     - 0.000121
+     - 3.65e-05
+   * - powerdown_current (wake)
+     - at most 2 uA
+     - 0.641
+     - 0.858
+     - 0.279
+     - 0.22
+     - 0.196
+     - 0.216
+   * - interrupted_conversion (wake)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
