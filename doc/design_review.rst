@@ -205,7 +205,7 @@ the design and a test or run that covers it.
    * - S11
      - The always-on cells' power-down budget was low.
      - low
-     - Budgeted at 0.35 uA. The transistor figure at fast is 0.44 uA on
+     - Budgeted at 0.35 uA. The transistor figure at fast is 0.45 uA on
        VDDD, half of it the running clock toggling the synchroniser, and the
        total still holds the 2 uA limit.
      - Row ``powerdown_current``

@@ -32,34 +32,65 @@ kit cells on VDDD that isolate its outputs and release its reset.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/majra.toml` (through `make test`)
-of 20 December 2026 in a clean clone by `.ci/run`, taken from its
-`spec/values.csv`. Every block was simulated from its SPICE schematic with
-estimated wire loads, and nothing is drawn or extracted yet.
+Figures of one clean-clone run of `.ci/run` (through `make test`) on
+20 December 2026, taken from its `spec/values.csv` and the benches' logs. The
+drawn DAC array is simulated extracted (C only) in the convert, wake and
+front-end benches. Every other block is simulated from its SPICE schematic with
+estimated wire loads, and the kit's standard cells from the kit's netlists. The
+bias, comparator, noise and power-up benches contain no array.
 
-| Row | Limit | Typical | Worst over tt, slow and fast |
-|---|---|---|---|
-| function_tt, eight DC inputs from the end-point line, coefficients from the simulated weights | 1.0 LSB | 0.46 LSB | typical only |
-| function, the same at every corner | 1.5 LSB | 0.46 LSB | 0.71 LSB (fast) |
-| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 49.0 uA | typical only |
-| wake, conversion sampled 1 us after power-down release | 1 LSB | 0 LSB | 0 LSB |
-| powerdown_current, VDDA plus VREF | 2 uA at fast | 0.002 uA (printed by the same run, the row is judged at fast) | 0.42 uA (fast) |
-| startup, bias to within 1% | 600 ns | 98.6 ns | 111.1 ns (slow) |
-| stability, peak return ratio of the bias loop | -2 dB | -5.14 dB | -4.96 dB (fast) |
-| noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) |
-| dac_settling, MSB step 50 ns after its edge | 0.1 LSB | 0.00006 LSB | 0.0035 LSB (slow) |
-| upward_trial, input half a unit below the second trial | 0.5 unit | 0 | 0 |
+| Row | Limit | Typical | Worst over tt, slow and fast | Netlist |
+|---|---|---|---|---|
+| function_tt, eight DC inputs from the end-point line, coefficients from the simulated weights | 1.0 LSB | 0.65 LSB | typical only | extracted array |
+| function, the same at every corner | 1.5 LSB | 0.65 LSB | 0.67 LSB (fast) | extracted array |
+| function_mismatch, the same in three mismatch samples at typical | 1.0 LSB | 0.19 LSB worst sample | typical only | extracted array |
+| decision_misses, conversions that differ from the prediction of the run's own steps and offset | 0 | 0 | 0, and 0 in each mismatch sample | extracted array |
+| overrange, an input 10% beyond full scale and the next conversion | 0 code errors | 0 | 0 | extracted array |
+| upward_trial, input half a unit below the second trial | 0.5 unit | 0 | 0 | extracted array |
+| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 52.4 uA | typical only | extracted array |
+| wake, conversion sampled 1 us after power-down release, codes read at the pins | 1 LSB | 0.00003 LSB (equal codes) | 0.0002 LSB (slow, equal codes) | extracted array |
+| interrupted_conversion, valids from a conversion cut by power-down | 0 | 0 | 0 | extracted array |
+| powerdown_current, VDDA, VDDD and VREF | 2 uA at fast | 0.25 uA (printed, the row is judged at fast) | 0.87 uA (fast) | extracted array |
+| dac_settling, MSB step 50 ns after its edge | 0.1 LSB | 0.0004 LSB | 0.012 LSB (slow) | extracted array |
+| hold_droop, top plates held 1.6 us beyond the rails | 0.1 LSB | 0.0006 LSB | 0.045 LSB (fast) | extracted array |
+| sampling_error, differential, at plus and minus full scale | 0.1 LSB | 0.060 LSB | 0.080 LSB (fast) | extracted array |
+| top_parasitic, one side's top plate | 200 fF | 120 fF | 121 fF (slow) | extracted array |
+| startup, bias to within 1% | 600 ns | 80.8 ns | 99.0 ns (slow) | schematic |
+| stability, peak return ratio of the bias loop | -2 dB | -5.14 dB | -4.96 dB (fast) | schematic |
+| startup_rails, start-up nodes beyond the rails | 200 mV | 64 mV | 73 mV (fast) | schematic |
+| noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) | schematic |
+| comparator_decisions, 1 mV and 0.35 mV after a large residue | 0 | 0 | 0 | schematic |
+| decision_time | 5 ns | 0.31 ns | 0.41 ns (slow) | schematic |
+| logic_rail_powerup, VDDL below VDDD when the logic's reset lets go | 5% | 0.024% | 0.036% (fast) | schematic, estimated logic load |
+| logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL |
+| units, MIM units off their weight in the extracted array (`signoff/cdac_array.toml`) | 0 | 0 | no corner | extracted array |
 
-The calibrated rows, the model's rows and the logic's flow rows are not built yet
-and stand in `signoff/pending`. At typical the converted range is plus and minus
-1.780 V, a gain error of +1.08% untrimmed, from a top-plate capacitance of
-12.11 pF a side of which 129 fF is parasitic. The comparator offset read 0.25 mV
-on a ramp of plus and minus 12 mV in steps of 0.5 mV.
+The calibrated rows, the model's rows, the logic's self-checking bench and the
+flow rows are not built yet and stand in `signoff/pending`. At typical the
+converted range is plus and minus 1.785 V, a gain error of +0.86% untrimmed,
+and the comparator offset read +0.05 mV (the middle of a bisection interval of
+0.094 mV). The power-down current at fast is 0.42 uA from VDDA, 0.45 uA from
+VDDD and 0.001 uA from VREF. Of the VDDD share, 0.012 uA is the header's bound
+on the gated logic (VDDL held at VSSD), and about half is the running clock in
+the always-on synchroniser. Two windows of the power-down average, 1 us apart,
+differ by 0.003 uA. The array's own configuration passes DRC, LVS and
+extraction, with 24,306 um2 a side. Its unit bench printed each weight's
+extracted capacitance within 0.1% of its design ratio for weights 1 to 7, and up
+to 3% high for the single unit, from wiring.
 
-One transistor conversion cost 27 to 29 CPU seconds in that run, where six
-convert runs shared eight cores, and 17 CPU seconds in an earlier run of the same
-bench beside one other simulation, against a budget of 20 s. The convert bench
-writes its own count to `cpu.txt` in its run folder.
+The six crossings of the specification's ranges and convert at two of them are
+in `doc/crossings.rst`, and every row holds there.
+
+## Cost
+
+One transistor conversion with the extracted array and the always-on cells
+cost 61 to 65 CPU seconds in that run, where six convert runs shared eight
+cores with the other benches (`cpu.txt` in each convert run folder), against a
+budget of 20 s. Against the first cut's conversion, the drawn array makes a
+conversion about 1.37 times dearer, the finer steps at each latch edge 1.38
+times, and the always-on cells about 2.2 times, in runs side by side on the
+same machine. The whole CI run took 15 minutes of wall time and 108 CPU
+minutes.
 
 ## Commands
 
