@@ -76,7 +76,10 @@ the always-on synchroniser. Two windows of the power-down average, 1 us apart,
 differ by 0.003 uA. The array's own configuration passes DRC, LVS and
 extraction, with 24,306 um2 a side. Its unit bench printed each weight's
 extracted capacitance within 0.1% of its design ratio for weights 1 to 7, and up
-to 3% high for the single unit, from wiring.
+to 3% high for the single unit, from wiring. `doc/cdac_array.png` is its picture, drawn by
+`$PYTHON_EXE layout/picture.py build/gds/cdac_array.gds doc/cdac_array.png`.
+The kit's standard-cell netlists carry no junction areas, so the always-on
+cells' drain junction leakage is not in the power-down figure.
 
 The six crossings of the specification's ranges and convert at two of them are
 in `doc/crossings.rst`, and every row holds there.
