@@ -6,7 +6,7 @@ from .sar import decide, raw_code
 from .weights import MID
 
 GRID = 0.02
-SEARCH = 8.0
+SEARCH = 16.0
 TOLERANCE = 0.125 + 1e-9
 
 
@@ -34,10 +34,16 @@ def _edge(low, high, below, steps, offset, mid):
 
 
 def place(target, steps, offset, coefficients, tolerance=TOLERANCE, mid=MID):
-    """The centre of the step nearest target whose raw code lies within tolerance of an integer.
+    """The centre of the step nearest target whose raw code lies within tolerance of an integer,
+    and its code.
 
     The raw code moves on the adder's eighth-LSB grid and the half-LSB term keeps it off the
     integers when L_12 is an odd number of quarters, so the tolerance is one eighth, not less.
+
+    coefficients may be several sets, one a row. The first set is held to the tolerance and the
+    code returned is its own. The others are held to it too where a step allows, and otherwise to
+    three times it, because two sets whose codes differ by half an LSB over the whole search span
+    leave the second three eighths from an integer at best.
 
     Only steps at least half a unit wide are taken, so that noise and settling errors of a few
     percent of a unit cannot move the input to the next step.
@@ -45,19 +51,22 @@ def place(target, steps, offset, coefficients, tolerance=TOLERANCE, mid=MID):
     steps = np.asarray(steps, dtype=float)
     if not np.all(np.isfinite(steps)) or np.any(steps <= 0) or not np.isfinite(offset):
         raise ValueError("steps must be finite and positive, and the offset finite")
-    best = None
+    sets = np.atleast_2d(np.asarray(coefficients, dtype=float))
+    if sets.ndim != 2 or sets.shape[1] != steps.size or not np.all(np.isfinite(sets)):
+        raise ValueError(f"each coefficient set must hold {steps.size} finite values")
+    candidates = []
     for low, high, decisions in steps_near(target, steps, offset, SEARCH * steps[-1], mid):
         if high - low < 0.5 * steps[-1]:
             continue
-        raw = raw_code(decisions, coefficients, mid)[0]
-        if abs(raw - round(raw)) > tolerance:
-            continue
-        centre = (low + high) / 2
-        if best is None or abs(centre - target) < abs(best[0] - target):
-            best = (centre, int(round(raw)))
-    if best is None:
-        raise ValueError(f"no step near {target:.4f} V has a code within {tolerance} of an integer")
-    return best
+        raw = np.array([raw_code(decisions, row, mid)[0] for row in sets])
+        distances = np.abs(raw - np.round(raw))
+        if distances[0] <= tolerance:
+            candidates.append(((low + high) / 2, np.max(distances, initial=0.0), int(round(raw[0]))))
+    for allowed in (tolerance, 3 * tolerance):
+        suited = [(centre, code) for centre, distance, code in candidates if distance <= allowed]
+        if suited:
+            return min(suited, key=lambda found: abs(found[0] - target))
+    raise ValueError(f"no step near {target:.4f} V has a code within {tolerance} of an integer")
 
 
 def targets(full_scale):

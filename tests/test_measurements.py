@@ -32,6 +32,34 @@ def test_placed_input_sits_mid_step():
     assert np.array_equal(decide(centre + 0.45 * UNIT, STEPS)[0], here)
 
 
+def test_two_coefficient_sets_share_the_placed_step():
+    # measured steps are never whole units, which would line every set's codes up alike
+    steps = STEPS * (1 + 0.004 * np.sin(np.arange(12)))
+    other = np.array(COEFFICIENTS) + [0.25, -0.25, 0, 0, 0.25, 0, 0, 0, 0, 0, 0, 0]
+    for target in targets(1.8 * 1296 / 1312):
+        centre, expected = place(target, steps, 0.0, [other, COEFFICIENTS])
+        decisions = decide(centre, steps)
+        first = raw_code(decisions, other)[0]
+        second = raw_code(decisions, COEFFICIENTS)[0]
+        assert abs(first - round(first)) <= 0.125 + 1e-9
+        assert abs(second - round(second)) <= 0.375 + 1e-9
+        assert code(raw_code(decisions, other))[0] == expected
+
+
+def test_sets_half_an_lsb_apart_take_the_wider_tolerance():
+    steps = STEPS * (1 + 0.004 * np.sin(np.arange(12)))
+    other = np.array(COEFFICIENTS) + np.array([0.5] + [0] * 11)
+    centre, _ = place(0.9, steps, 0.0, [other, COEFFICIENTS])
+    decisions = decide(centre, steps)
+    distances = [abs(raw - round(raw)) for raw in (raw_code(decisions, row)[0] for row in (other, COEFFICIENTS))]
+    assert distances[0] <= 0.125 + 1e-9 and 0.125 < distances[1] <= 0.375 + 1e-9
+    assert abs(centre - 0.9) < 16 * UNIT
+
+
+def test_a_single_set_twice_places_as_the_set_alone():
+    assert place(-0.7, STEPS, 0.0, [COEFFICIENTS, COEFFICIENTS]) == place(-0.7, STEPS, 0.0, COEFFICIENTS)
+
+
 def test_offset_moves_the_placement_with_its_sign():
     plain, code_plain = place(0.3, STEPS, 0.0, COEFFICIENTS)
     shifted, code_shifted = place(0.3 + 2 * UNIT, STEPS, 2 * UNIT, COEFFICIENTS)
