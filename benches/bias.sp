@@ -38,6 +38,7 @@ let peak = vecmax(db(ratio))
 echo "loop_gain_db = $&peak"
 
 tran 0.5n 5u 0 1n
+wrdata bias_current.txt i(vmeas)
 
 * start-up time
 * The time of the last sample more than 1% off the final current, counted

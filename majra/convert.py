@@ -52,6 +52,7 @@ def figures(steps, offset, c_unit, vref, inputs, codes, decisions, expected, exp
         "overrange_code_errors": int(np.sum(np.abs(np.asarray(codes[10:]) - np.asarray(expected_codes[10:])))),
     }
     found |= {f"weight_{k + 1}": UNITS * step / steps.sum() for k, step in enumerate(steps)}
+    found |= {f"input_{index}_mv": volts * 1e3 for index, volts in enumerate(inputs)}
     return found | {f"code_{index}": int(value) for index, value in enumerate(codes)}
 
 

@@ -1,0 +1,96 @@
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .linearity import endpoint_deviation
+
+CORNERS = ["tt", "slow", "fast"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+RELEASE = 3e-6
+SAMPLED_AFTER = 1e-6
+FIGURE = (6.0, 3.4)
+
+
+def printed(text):
+    """Figures that a bench printed as name = number, each once."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = float(value)
+    if not found:
+        raise ValueError("no figures printed")
+    return found
+
+
+def deviations(log):
+    """The eight spread inputs in volts and their codes' deviation from the end-point line."""
+    found = printed(Path(log).read_text())
+    inputs = np.array([found[f"input_{index}_mv"] for index in range(1, 9)]) / 1e3
+    codes = np.array([found[f"code_{index}"] for index in range(1, 9)])
+    return inputs, endpoint_deviation(inputs, codes)
+
+
+def deviation_plot(run, target):
+    figure, axes = plt.subplots(figsize=FIGURE)
+    for corner in CORNERS:
+        inputs, deviation = deviations(run / "spec" / "convert" / corner / "command.log")
+        axes.plot(inputs, deviation, "o-", color=COLOURS[corner], label=corner)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("deviation from end-point line (LSB)")
+    axes.set_title("Calibrated transfer at the eight test inputs, transistors")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def bias_after_release(path):
+    """Bias current against time from power-down release, as a share of its final value."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 100 or not np.all(np.isfinite(data[:, :2])):
+        raise ValueError(f"{path} holds no current record")
+    time, current = data[:, 0], data[:, 1]
+    if time[-1] < RELEASE + 1.5e-6:
+        raise ValueError(f"{path} ends before the bias can settle after release")
+    final = np.mean(current[time > time[-1] - 0.1e-6])
+    after = time >= RELEASE - 0.1e-6
+    return time[after] - RELEASE, current[after] / final
+
+
+def wake_plot(run, target):
+    figure, axes = plt.subplots(figsize=FIGURE)
+    for corner in CORNERS:
+        time, share = bias_after_release(run / "spec" / "bias" / corner / "bias_current.txt")
+        axes.plot(time * 1e9, share * 100, color=COLOURS[corner], label=corner)
+    axes.axhspan(99, 101, color="grey", alpha=0.2, label="within 1%")
+    axes.axvline(SAMPLED_AFTER * 1e9, color="black", linestyle="--", linewidth=0.8, label="first sample")
+    axes.set_xlim(-50, 1100)
+    axes.set_ylim(0, 120)
+    axes.set_xlabel("time after power-down release (ns)")
+    axes.set_ylabel("bias current (% of final)")
+    axes.set_title("Bias start-up after power-down, transistors")
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/majra")
+    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc")
+    deviation_plot(run, folder / "deviation.png")
+    wake_plot(run, folder / "wake.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"curves failed: {error}", file=sys.stderr)
+        sys.exit(1)
