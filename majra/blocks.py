@@ -1,0 +1,80 @@
+"""Block simulations at one corner that give the real-number model its figures."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import spice, weight_run
+from .stimulus import deck_start
+from .weights import UNITS
+
+ZERO_CELSIUS = 273.15
+NOISE_BAND = (1e4, 1e10)
+GAIN_FREQUENCY = 1e4
+
+
+@dataclass
+class Blocks:
+    steps: np.ndarray
+    c_unit: float
+    c_total: float
+    weights: np.ndarray
+    offset: float
+    noise: float
+    temperature: float
+    seconds: dict
+
+
+def noise_deck(header, netlist, kit):
+    lines = deck_start("majra preamplifier noise, an estimate", header, netlist, kit) + ["vpd pd 0 0"]
+
+    # inputs at the common mode through quiet source resistors, so that only the comparator counts
+    lines += ["vinp inp_source 0 dc {vcm} ac 1", "vinn inn_source 0 dc {vcm}",
+              "rinp inp_source inp 100 noisy=0", "rinn inn_source inn 100 noisy=0"]
+
+    # latch held in reset, each stage loaded by the next
+    lines += ["vclk clk_source 0 0", "rclk clk_source clk_in 50", "xclk_buf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
+              "xbias ibias pd vdda 0 bias", "xpreamp inp inn prep pren ibias vdda 0 preamp",
+              "xlatch prep pren clk outp outn vdda 0 strongarm",
+              "xload_p outp 0 0 vddd vddd load_p sky130_fd_sc_hd__buf_1", "xload_n outn 0 0 vddd vddd load_n sky130_fd_sc_hd__buf_1"]
+
+    # KLU breaks .noise, so Sparse 1.3 solves it
+    low, high = NOISE_BAND
+    lines += [".options sparse", ".control", f"noise v(prep, pren) vinp dec 50 {low:g} {high:g}",
+              f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", "let gain = mag(v(prep) - v(pren))",
+              "let noise_v = noise2.onoise_total / gain", "print noise_v", "print gain", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
+    """Simulate the blocks in folder and return the model's figures at their corner.
+
+    header and netlist are the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, kit a file of the kit's
+    cells that majra_core uses, core the path of cells/majra_core.spice. vdd, vref and vcm are in volts
+    and temp in degrees Celsius.
+
+    The weight deck gives each decision's differential step (volts, MSB first), one MIM unit's
+    capacitance and the comparator offset that the bisection reads (volts, input-referred). The
+    top-plate capacitance is 1296 c_unit vref over half the sum of the steps, and each weight in
+    farads is its step times c_total over 2 vref. The noise is the preamplifier's input-referred
+    noise from .noise, in volts rms, an estimate that leaves out the latch. temperature is in
+    kelvin and seconds holds the CPU seconds of each ngspice run. Raises spice.SimulationFailed or
+    ValueError when a run fails or a figure is unusable.
+    """
+    output, weight_seconds = spice.run(weight_run.deck(header, netlist, kit, core, vdd, vref, vcm), folder, "weights")
+    found = spice.values(output, weight_run.names())
+    steps = weight_run.steps(found)
+    offset = weight_run.offset(found["offset_low"], found["offset_high"])
+    c_unit = found["c_unit"]
+    if not (np.all(np.isfinite(steps)) and np.all(steps > 0)) or not np.isfinite(c_unit) or c_unit <= 0:
+        raise ValueError(f"the weight deck gave unusable steps {steps} or unit capacitance {c_unit:.4g} F")
+    c_total = UNITS * c_unit * vref / (steps.sum() / 2)
+
+    output, noise_seconds = spice.run(noise_deck(header, netlist, kit), folder, "noise")
+    found = spice.values(output, ["noise_v", "gain"])
+    if not (np.isfinite(found["noise_v"]) and found["noise_v"] > 0 and np.isfinite(found["gain"]) and found["gain"] > 0):
+        raise ValueError(f"the noise deck gave {found['noise_v']:.4g} V rms at a gain of {found['gain']:.4g}")
+
+    return Blocks(steps=steps, c_unit=c_unit, c_total=c_total, weights=steps * c_total / (2 * vref), offset=offset,
+                  noise=found["noise_v"], temperature=temp + ZERO_CELSIUS,
+                  seconds={"weights": weight_seconds, "noise": noise_seconds})
