@@ -1,0 +1,100 @@
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import model_run, spice
+from .blocks import measure
+from .calibrate import search
+from .convert import KIT
+from .enob import enob
+from .sar import code, raw_code
+from .weights import WEIGHTS, design_coefficients
+
+ERROR = 0.05
+CALIBRATION_SEED = 1
+SINE_SEED = 2
+
+
+@dataclass
+class Outcome:
+    enob: float
+    enob_uncal: float
+    sweeps: int
+    weights: np.ndarray
+    c_total: float
+    seconds: dict = field(default_factory=dict)
+
+
+def converted(image, folder, name, parameters, stimulus, coefficients, seconds):
+    codes, decisions, seconds[name] = model_run.run(image, folder, name, parameters, stimulus, coefficients)
+    if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
+        raise ValueError(f"in {name} the logic's codes differ from the sum of its own decisions")
+    return codes, decisions
+
+
+def evaluate(image, folder, blocks, vref, d, prefix=""):
+    """Calibrate the model with the first four weights off by d, then convert the sine both ways."""
+    weights, c_total = model_run.with_weight_errors(blocks.weights, blocks.c_total, d)
+    design = design_coefficients(WEIGHTS)
+    seconds = {}
+
+    def parameters(seed):
+        return model_run.parameters(vref, c_total, weights, blocks.offset, blocks.noise, blocks.temperature, seed)
+
+    # calibration record
+    levels = model_run.calibration_levels()
+    _, decisions = converted(image, folder, f"{prefix}calibration", parameters(CALIBRATION_SEED),
+                             model_run.stimulus(levels=levels), design, seconds)
+    if not (model_run.exercised(levels) and model_run.exercised(decisions)):
+        raise ValueError("the calibration record leaves a bit or a decision that never takes both values")
+    found = search(levels, decisions, design)
+    coefficients = [float(value) for value in found.coefficients]
+    if len(coefficients) != len(design) or any(value * 4 != round(value * 4) for value in coefficients):
+        raise ValueError(f"the search returned {coefficients}, not twelve coefficients on the quarter-LSB grid")
+
+    # sine, calibrated and with the design coefficients
+    # Both runs draw the same noise, so the two figures differ by the coefficients alone.
+    sine = model_run.stimulus(inputs=model_run.sine(vref))
+    calibrated, _ = converted(image, folder, f"{prefix}sine", parameters(SINE_SEED), sine, coefficients, seconds)
+    uncalibrated, _ = converted(image, folder, f"{prefix}sine_uncal", parameters(SINE_SEED), sine, design, seconds)
+    return Outcome(enob(calibrated, model_run.CYCLES), enob(uncalibrated, model_run.CYCLES), int(found.sweeps),
+                   weights, c_total, seconds)
+
+
+def corner_blocks(folder, root):
+    """The block simulations at the corner that signoff names in the environment."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vref, vcm, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "VCM", "TEMP"))
+    kit = folder / "kit_cells.spice"
+    kit.write_text(spice.kit_cells(KIT))
+    return measure(folder, header, netlist, kit, root / "cells" / "majra_core.spice", vdd, vref, vcm, temp), vref
+
+
+def write_seconds(folder, seconds):
+    lines = [f"{seconds[name]:.1f} CPU seconds for {name}" for name in seconds]
+    (folder / "cpu.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
+    blocks, vref = corner_blocks(folder, root)
+    image, compiling = model_run.compile_model(root, folder)
+    outcome = evaluate(image, folder, blocks, vref, ERROR)
+    write_seconds(folder, blocks.seconds | {"compile": compiling} | outcome.seconds)
+
+    found = {"enob": outcome.enob, "enob_uncal": outcome.enob_uncal, "sweeps": outcome.sweeps,
+             "offset_mv": blocks.offset * 1e3, "noise_mv": blocks.noise * 1e3, "c_total_ff": outcome.c_total * 1e15}
+    found |= {f"weight_{k + 1}": weight / blocks.c_unit for k, weight in enumerate(outcome.weights)}
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, model_run.ModelFailed, ValueError, KeyError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)
