@@ -6,7 +6,7 @@ import numpy as np
 
 from . import spice, weight_run
 from .stimulus import deck_start
-from .weights import UNITS
+from .weights import UNITS, WEIGHTS
 
 ZERO_CELSIUS = 273.15
 NOISE_BAND = (1e4, 1e10)
@@ -42,7 +42,7 @@ def noise_deck(header, netlist, kit):
     low, high = NOISE_BAND
     lines += [".options sparse", ".control", f"noise v(prep, pren) vinp dec 50 {low:g} {high:g}",
               f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", "let gain = mag(v(prep) - v(pren))",
-              "let noise_v = noise2.onoise_total / gain", "print noise_v", "print gain", "quit", ".endc", ".end"]
+              "let noise_v = noise2.onoise_total / gain", "print noise_v", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -65,16 +65,19 @@ def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
     found = spice.values(output, weight_run.names())
     steps = weight_run.steps(found)
     offset = weight_run.offset(found["offset_low"], found["offset_high"])
-    c_unit = found["c_unit"]
-    if not (np.all(np.isfinite(steps)) and np.all(steps > 0)) or not np.isfinite(c_unit) or c_unit <= 0:
-        raise ValueError(f"the weight deck gave unusable steps {steps} or unit capacitance {c_unit:.4g} F")
-    c_total = UNITS * c_unit * vref / (steps.sum() / 2)
 
     output, noise_seconds = spice.run(noise_deck(header, netlist, kit), folder, "noise")
-    found = spice.values(output, ["noise_v", "gain"])
-    if not (np.isfinite(found["noise_v"]) and found["noise_v"] > 0 and np.isfinite(found["gain"]) and found["gain"] > 0):
-        raise ValueError(f"the noise deck gave {found['noise_v']:.4g} V rms at a gain of {found['gain']:.4g}")
+    noise = spice.values(output, ["noise_v"])["noise_v"]
+    return figures(steps, found["c_unit"], offset, noise, vref, temp, {"weights": weight_seconds, "noise": noise_seconds})
 
+
+def figures(steps, c_unit, offset, noise, vref, temp, seconds=None):
+    """The model's figures from the blocks' measurements, in the units of measure."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (len(WEIGHTS),) or not (np.all(np.isfinite(steps)) and np.all(steps > 0)):
+        raise ValueError(f"the weight deck gave unusable steps {steps}")
+    if not (np.isfinite(c_unit) and c_unit > 0 and np.isfinite(offset) and np.isfinite(noise) and noise > 0):
+        raise ValueError(f"unusable block figures: unit {c_unit:.4g} F, offset {offset:.4g} V, noise {noise:.4g} V rms")
+    c_total = UNITS * c_unit * vref / (steps.sum() / 2)
     return Blocks(steps=steps, c_unit=c_unit, c_total=c_total, weights=steps * c_total / (2 * vref), offset=offset,
-                  noise=found["noise_v"], temperature=temp + ZERO_CELSIUS,
-                  seconds={"weights": weight_seconds, "noise": noise_seconds})
+                  noise=noise, temperature=temp + ZERO_CELSIUS, seconds=seconds or {})

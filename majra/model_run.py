@@ -98,10 +98,15 @@ def run(image, folder, name, parameter_text, stimulus_text, coefficients):
     (folder / f"{name}.log").write_text(output)
     if done.returncode or "FATAL" in output or "ERROR" in output:
         raise ModelFailed(f"the model's run {name} failed: {output.strip()[-400:]}")
-    if not files["record"].exists():
-        raise ModelFailed(f"the model's run {name} wrote no record")
-    codes, decisions = read_record(files["record"].read_text(), count)
+    codes, decisions = records(files["record"], count)
     return codes, decisions, seconds
+
+
+def records(path, count):
+    """Codes and decisions from a run's record, which must hold count conversions."""
+    if not Path(path).exists():
+        raise ModelFailed(f"the model's run wrote no record {path}")
+    return read_record(Path(path).read_text(), count)
 
 
 def calibration_levels(count=LEVELS, seed=LEVEL_SEED, reach=LEVEL_REACH):
