@@ -7,7 +7,7 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim layout venv sim test pytest signoff crossings
+.PHONY: all cosim layout venv sim test pytest signoff crossings sweep
 
 all: cosim layout
 
@@ -63,3 +63,9 @@ crossings: venv cosim layout
 	  --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
 	python3 -m majra.crossings build/crossings/*.log > build/crossings/table.rst; status=$$?; \
 	cat build/crossings/table.rst; exit $$status
+
+# the model's weight-error sweep at typical, outside CI, recorded in doc/sweep.rst and doc/sweep.png
+sweep: venv layout
+	rm -rf build/sweep
+	signoff sim benches/sweep.toml sweep --corner tt --samples 0 --out build/sweep
+	python3 -m majra.sweep_table build/sweep/spec/sweep/tt/command.log doc/sweep.rst doc/sweep.png

@@ -74,7 +74,7 @@ def corner_blocks(folder, root):
 
 
 def write_seconds(folder, seconds):
-    lines = [f"{seconds[name]:.1f} CPU seconds for {name}" for name in seconds]
+    lines = [f"{seconds[name]:.2f} CPU seconds for {name}" for name in seconds]
     (folder / "cpu.txt").write_text("\n".join(lines) + "\n")
 
 

@@ -31,6 +31,7 @@ AMPLITUDE = 0.9
 
 # the plan's errors of the first four weights, in units of d
 WEIGHT_ERRORS = (-0.9, 0.8, -0.6, 0.7)
+SWEEP_PERCENTS = range(6)
 
 
 class ModelFailed(RuntimeError):
