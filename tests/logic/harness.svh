@@ -12,7 +12,11 @@
   logic         cal = 1'b0;
   logic [11:0]  cal_level = 12'd0;
   logic [143:0] coef = DESIGN_COEF;
+`ifdef MODEL_COMPARATOR
+  wire          comp;
+`else
   logic         comp = 1'b0;
+`endif
 
   wire [11:0] dac;
   wire        sample;
@@ -62,6 +66,13 @@
       $display("FAIL: %0d failed checks", failures);
     $finish;
   endtask
+
+  // every bench sets its own limit in simulated time
+  initial begin
+    #(TIMEOUT);
+    check(0, "timeout");
+    finish_bench();
+  end
 
   // $isunknown of a concatenation returns 1 in icarus 13, so the outputs
   // are gathered in a variable first
@@ -131,6 +142,7 @@
     return rounded;
   endfunction
 
+`ifndef MODEL_COMPARATOR
   // behavioural comparator
   // a trial above the level held at sampling, in DAC units, is reset, so a
   // positive input sits below the mid code's 648 units
@@ -143,6 +155,11 @@
 
   always @(posedge latch_en)
     #2 comp = too_large(units(dac), held_level, tie_high);
+
+  function automatic logic [11:0] reference_decisions(input bit calibrating, input logic [11:0] level_code);
+    return expected_decisions(held_level, tie_high);
+  endfunction
+`endif
 
   // conversion follower
   // every output is checked twice a cycle until the code, and a bench that
@@ -201,7 +218,7 @@
         return;
       where = $sformatf("cycle %0d high phase", c);
       if (c == 3) begin
-        expected = expected_decisions(held_level, tie_high);
+        expected = reference_decisions(calibrating, level_code);
         trials[3] = FIRST_TRIAL;
         for (int k = 1; k < 12; k++) begin
           trials[3 + k] = expected;

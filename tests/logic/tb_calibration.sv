@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module tb_calibration;
+module tb_calibration #(parameter real TIMEOUT = 20000.0);
 
 `include "harness.svh"
 
@@ -53,12 +53,6 @@ module tb_calibration;
     check(dac_at_sampling[0] == FIRST_LEVEL && dac_at_sampling[1] == MID &&
           dac_at_sampling[2] == SECOND_LEVEL && dac_at_sampling[3] == THIRD_LEVEL,
           "level code not taken from the first edge of each conversion");
-    finish_bench();
-  end
-
-  initial begin
-    #20000;
-    check(0, "timeout");
     finish_bench();
   end
 

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module tb_powerdown;
+module tb_powerdown #(parameter real TIMEOUT = 30000.0);
 
 `include "harness.svh"
 
@@ -105,12 +105,6 @@ module tb_powerdown;
     check(valids == conversions, $sformatf("%0d valids for %0d complete conversions", valids, conversions));
     check(conversions == 2 && track_times.size() == 5,
           $sformatf("%0d conversions of %0d begun", conversions, track_times.size()));
-    finish_bench();
-  end
-
-  initial begin
-    #30000;
-    check(0, "timeout");
     finish_bench();
   end
 

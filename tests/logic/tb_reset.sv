@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module tb_reset;
+module tb_reset #(parameter real TIMEOUT = 20000.0);
 
 `include "harness.svh"
 
@@ -48,12 +48,6 @@ module tb_reset;
     @(posedge valid);
     cycles(2);
     check(valids == 1 && conversions == 1, $sformatf("%0d valids, %0d conversions", valids, conversions));
-    finish_bench();
-  end
-
-  initial begin
-    #20000;
-    check(0, "timeout");
     finish_bench();
   end
 

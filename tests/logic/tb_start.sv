@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module tb_start;
+module tb_start #(parameter real TIMEOUT = 40000.0);
 
 `include "harness.svh"
 
@@ -68,12 +68,6 @@ module tb_start;
     cycles(2);
 
     check(valids == 5 && conversions == 5, $sformatf("%0d valids, %0d conversions", valids, conversions));
-    finish_bench();
-  end
-
-  initial begin
-    #40000;
-    check(0, "timeout");
     finish_bench();
   end
 

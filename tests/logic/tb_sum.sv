@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module tb_sum;
+module tb_sum #(parameter real TIMEOUT = 10000.0);
 
 `include "harness.svh"
 
