@@ -255,13 +255,15 @@ Verification
 FAIL or UNKNOWN line, or a missing PASS line. The always-on cells come from the
 kit's functional models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with
 ``FUNCTIONAL`` defined and ``UNIT_DELAY`` defined empty, which compile without
-a warning). Each testbench drives ``majra_digital`` with a behavioural
-comparator that resets a trial above the level held at sampling. In
-``majra_digital`` every output of the gated logic is x while its rail is down,
-so the isolation alone keeps the pins known. The rail comes up 50 ns after PD
-falls, more than twice what the power-up deck shows, and goes down 1 ns after
-PD rises. Every conversion is checked twice a cycle against the timing above,
-and every output is checked for x and z at each clock and control edge.
+a warning). The testbenches drive ``majra_digital``, and all but ``tb_model``
+use a behavioural comparator that resets a trial above the level held at
+sampling. In ``majra_digital`` every output of the gated logic is x while its
+rail is down, so the isolation alone keeps the pins known. The rail comes up
+50 ns after PD falls, more than twice what the power-up deck shows, and goes
+down 1 ns after PD rises. Every conversion is checked twice a cycle against the
+timing above, and every output is checked for x and z at each clock and
+control edge. Each testbench has its own limit in simulated time (the
+``TIMEOUT`` parameter), after which it fails with a timeout.
 
 ============== ================================================================================
 Testbench      Covers
@@ -273,7 +275,56 @@ tb_powerdown   Power-down in a conversion, a short pulse, and pd with the clock 
                the rail off and the reset held until the second edge after release
 tb_start       Idle with start low, start lowered or pulsed inside a conversion, start in wake
 tb_calibration Calibration conversions and changes of cal and cal_level inside conversions
+tb_model       The logic around the real-number model: 24 conversions begun, normal and in
+               calibration mode, with pd, rst_n, start and cal each changed inside one
 ============== ================================================================================
+
+Bench around the model
+----------------------
+
+``tb_model`` connects ``model/majra_model.sv`` to ``majra_digital`` in place of
+the behavioural comparator. The model and the testbench read the same file,
+``tests/cases/logic_model.txt``, given as ``+model=FILE``. It holds the design
+weights of 8 fF units with the first four scaled by 0.955, 1.04, 0.97 and
+1.035 (the weight errors of the model bench at d = 5%), a top-plate parasitic
+of 150 fF, an offset of 0.4 mV, and no noise or kT/C, so the expected transfer
+is exact. The coefficient pins carry the model's own weights scaled to the
+design sum of 1023.75 and rounded to quarters, which differ from the design set.
+
+The expected decisions come from an ideal trial-and-reset SAR in real
+arithmetic over the model's steps, in the testbench and not in the RTL. A
+normal conversion converts the input that the testbench applied, and a
+calibration conversion converts the level code's equivalent input,
+(m - c) times the steps. The expected code is the output sum in real
+arithmetic. Every input and level lies at least 0.25 mV from the comparator's
+threshold at each of its twelve trials, and the testbench counts a failure
+otherwise. Each code inside 0.95 of the range is also checked within 1 LSB of
+the ideal line, which guards the reference itself.
+
+========================= ==========================================================================
+Event inside a conversion Checked
+========================= ==========================================================================
+cal and cal_level changed The calibration conversion converts its own level
+for a cycle in decisions
+cal raised or lowered in  Only the next conversion changes mode
+tracking
+pd in tracking            No valid from the conversion, known outputs at their power-down levels, and
+                          the conversion after the wake right
+rst_n in decisions        The same, for a calibration conversion
+start lowered in          The conversion finishes with its code and no other begins
+decisions
+pd in decisions           As pd in tracking
+========================= ==========================================================================
+
+``python3 -m majra.logic_bench`` is the logic bench of the sign-off. It runs
+``tb_reset`` and prints ``unknown_outputs``, then ``tb_model`` and prints
+``failures``, the testbench's count of failed checks. The count must agree with
+the failure reports before the verdict. A testbench that does not compile
+cleanly, stops with an error, times out, or gives no single verdict makes the
+command exit with 1 and print no figure. The command took 0.86 CPU seconds
+(``tb_model`` 0.30 to compile and 0.12 to run). ``tests/faults/sum_truncates.patch``
+makes the adder truncate in place of rounding, and with it the bench printed
+``failures = 5``.
 
 ``tests/logic/cosim_smoke.sp`` runs the wrapper in ``d_cosim`` with real
 bridges for one conversion after its reset lets go, with a behavioural

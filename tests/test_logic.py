@@ -6,7 +6,7 @@ import pytest
 
 from majra import sar
 from majra.conversion_run import coefficient_hex
-from majra.logic_bench import compile_command
+from majra.logic_bench import MODEL_CASE, compile_command, failed_checks, run_command, unknown_outputs
 from majra.weights import MID, WEIGHTS, design_coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -36,7 +36,8 @@ def figures(log):
 
 
 def test_benches_found():
-    assert len(BENCHES) >= 6
+    assert len(BENCHES) >= 7
+    assert BENCH_DIR / "tb_model.sv" in BENCHES
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)
@@ -46,8 +47,7 @@ def test_bench(bench, tmp_path):
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     assert not (compiled.stdout + compiled.stderr).strip(), compiled.stdout + compiled.stderr
 
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         cwd=tmp_path, timeout=300)
+    run = subprocess.run(run_command(ROOT, image), capture_output=True, text=True, cwd=tmp_path, timeout=300)
     lines = (run.stdout + run.stderr).splitlines()
     assert run.returncode == 0, "\n".join(lines)
     failures = [line for line in lines
@@ -116,7 +116,6 @@ def test_cosim_smoke():
 
 
 def test_reset_bench_counts_unknown_outputs():
-    from majra.logic_bench import unknown_outputs
     assert unknown_outputs("PASS\n") == 0
     report = "UNKNOWN output at 1.0 ns: dac x\nUNKNOWN output at 2.0 ns: dac x\nFAIL: 2 failed checks\n"
     assert unknown_outputs(report) == 2
@@ -124,9 +123,46 @@ def test_reset_bench_counts_unknown_outputs():
 
 @pytest.mark.parametrize("output", ["", "UNKNOWN output at 1.0 ns\n", "PASS\nUNKNOWN output at 3.0 ns\n"])
 def test_reset_bench_refuses_a_cut_report(output):
-    from majra.logic_bench import unknown_outputs
     with pytest.raises(RuntimeError):
         unknown_outputs(output)
+
+
+def test_model_bench_counts_failed_checks():
+    assert failed_checks("PASS\n$finish called at 5 (1ps)\n") == 0
+    report = ("FAIL at 10.0 ns: code 319, expected 320\nUNKNOWN output at 20.0 ns: dac x\n"
+              "FAIL at 30.0 ns: decisions 0, expected 1\nFAIL: 3 failed checks\n")
+    assert failed_checks(report) == 3
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "FAIL at 1.0 ns: code 1, expected 2\n",
+    "PASS\nPASS\n",
+    "FAIL at 1.0 ns: code 1, expected 2\nFAIL: 2 failed checks\n",
+    "FAIL: 1 failed checks\n",
+    "PASS\nFAIL at 3.0 ns: code 1, expected 2\n",
+    "FAIL at 80000.0 ns: timeout\nFAIL: 1 failed checks\n",
+    "FATAL: majra_model: cannot open x\nPASS\n",
+])
+def test_model_bench_refuses_a_cut_or_timed_out_report(output):
+    with pytest.raises(RuntimeError):
+        failed_checks(output)
+
+
+def test_reset_test_refuses_a_timeout():
+    with pytest.raises(RuntimeError):
+        unknown_outputs("FAIL at 20000.0 ns: timeout\nFAIL: 1 failed checks\n")
+
+
+def test_model_case_is_the_five_percent_pattern():
+    values = dict(line.split() for line in (ROOT / MODEL_CASE).read_text().splitlines())
+    unit = 8e-15
+    scales = [1 - 0.9 * 0.05, 1 + 0.8 * 0.05, 1 - 0.6 * 0.05, 1 + 0.7 * 0.05] + [1] * 8
+    weights = [unit * weight * scale for weight, scale in zip(WEIGHTS, scales)]
+    assert [float(values[f"weight_{k + 1}"]) for k in range(12)] == pytest.approx(weights, rel=1e-6)
+    assert float(values["c_total"]) == pytest.approx(sum(weights) + 150e-15, rel=1e-6)
+    assert float(values["noise"]) == 0 and float(values["temperature"]) == 0
+    assert float(values["offset"]) == pytest.approx(0.4e-3)
 
 
 def test_compile_command_needs_the_kit(monkeypatch, tmp_path):
@@ -143,3 +179,9 @@ def test_compile_command_names_the_kit_models(monkeypatch, tmp_path):
     assert command[-2:] == ["/kit/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                             "/kit/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
     assert str(ROOT / "rtl" / "majra_aon.sv") in command and str(ROOT / "rtl" / "majra_digital.sv") in command
+    assert str(ROOT / "model" / "majra_model.sv") in command
+
+
+def test_run_command_names_the_model_case(tmp_path):
+    command = run_command(ROOT, tmp_path / "tb_model.vvp")
+    assert command[:2] == ["vvp", "-n"] and command[-1] == f"+model={ROOT / MODEL_CASE}"
