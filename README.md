@@ -65,8 +65,12 @@ bias, comparator, noise and power-up benches contain no array.
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL |
 | units, MIM units off their weight in the extracted array (`signoff/cdac_array.toml`) | 0 | 0 | no corner | extracted array |
 
-The calibrated rows, the model's rows, the logic's self-checking bench and the
-flow rows are not built yet and stand in `signoff/pending`. At typical the
+The calibrated rows, the model's rows and the flow rows are not built yet and
+stand in `signoff/pending`. The logic's self-checking bench around the model
+(row logic_bench) was built after that run and has been run only alone, with
+`signoff sim` at typical, where it printed 0 failures. The coefficient search
+(`majra/calibrate.py`) and the ENOB fit (`majra/enob.py`) exist, but no bench
+runs them yet. At typical the
 converted range is plus and minus 1.785 V, a gain error of +0.86% untrimmed,
 and the comparator offset read +0.05 mV (the middle of a bisection interval of
 0.094 mV). The power-down current at fast is 0.42 uA from VDDA, 0.45 uA from
@@ -131,7 +135,8 @@ PDK under `$PDK_ROOT` (default `/opt/pdk`).
 | `layout/` | The DAC array's drawing script and the script of its picture |
 | `rtl/` | The conversion logic, the always-on cells around it and the `d_cosim` wrapper |
 | `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the crossings' configuration |
-| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the convert bench's script, the array's unit count, the logic's load estimate and the crossings' table |
-| `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/` and the planted faults in `tests/faults/` |
+| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the coefficient search, the ENOB fit, the convert bench's script, the logic bench, the array's unit count, the logic's load estimate and the crossings' table |
+| `model/` | The real-number model of the sampling, the DAC and the comparator |
+| `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/`, the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `doc/` | The logic's reference, the design review, the crossings, the design failures met and a picture of the drawn array |
