@@ -7,7 +7,7 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim layout venv sim test pytest signoff crossings sweep
+.PHONY: all cosim layout venv sim test pytest signoff crossings sweep histogram curves
 
 all: cosim layout
 
@@ -69,3 +69,17 @@ sweep: venv layout
 	rm -rf build/sweep
 	signoff sim benches/sweep.toml sweep --corner tt --samples 0 --out build/sweep
 	python3 -m majra.sweep_table build/sweep/spec/sweep/tt/command.log doc/sweep.rst doc/sweep.png
+
+# the model's code-density INL and DNL on a slow ramp at each corner, calibrated, outside CI
+HISTOGRAM_CORNERS = tt slow fast
+
+histogram: venv cosim layout
+	rm -rf build/histogram
+	for corner in $(HISTOGRAM_CORNERS); do \
+	  signoff sim benches/histogram.toml histogram --corner $$corner --samples 0 --out build/histogram/$$corner || exit 1; \
+	done
+	python3 -m majra.curves histogram build/histogram doc/histogram.png
+
+# the datasheet's deviation and wake curves from the last whole run of signoff/majra.toml
+curves: venv
+	python3 -m majra.curves signoff build/signoff/majra doc

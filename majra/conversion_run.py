@@ -47,19 +47,20 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              *timestep_grid([start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)], LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
-             ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
+             ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvddd) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
         lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
                   f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
     lines.append(f"meas tran latch_first when v(xcore.latch_a)={vdd / 2} rise=1")
     lines += [f"meas tran ivdda avg i(vvdda) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivref avg i(vvref) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
+              f"meas tran ivddd avg i(vvddd) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 
 
 def names(count):
-    return ["ivdda", "ivref", "latch_first"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
+    return ["ivdda", "ivref", "ivddd", "latch_first"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
 
 
 def check_timing(found, starts):

@@ -81,11 +81,32 @@ def wake_plot(run, target):
     figure.savefig(target, dpi=100)
 
 
+def histogram_plot(folder, target):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for corner in CORNERS:
+        data = np.loadtxt(folder / corner / "spec" / "histogram" / corner / "linearity.txt")
+        if data.ndim != 2 or data.shape != (1022, 3):
+            raise ValueError(f"the {corner} ramp's linearity file holds {data.shape}, not 1022 codes")
+        upper.plot(data[:, 0], data[:, 1], color=COLOURS[corner], linewidth=0.6, label=corner)
+        lower.plot(data[:, 0], data[:, 2], color=COLOURS[corner], linewidth=0.8, label=corner)
+    upper.set_ylabel("DNL (LSB)")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    upper.set_title("Model, calibrated: code density of a slow ramp")
+    upper.legend(loc="upper right", ncol=3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/majra")
-    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc")
-    deviation_plot(run, folder / "deviation.png")
-    wake_plot(run, folder / "wake.png")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("signoff", "histogram"):
+        raise ValueError("usage: python3 -m majra.curves signoff RUN_FOLDER DOC_FOLDER | histogram RUNS_FOLDER PNG")
+    if sys.argv[1] == "signoff":
+        run, folder = Path(sys.argv[2]), Path(sys.argv[3])
+        deviation_plot(run, folder / "deviation.png")
+        wake_plot(run, folder / "wake.png")
+    else:
+        histogram_plot(Path(sys.argv[2]), Path(sys.argv[3]))
 
 
 if __name__ == "__main__":
