@@ -7,7 +7,7 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cosim layout venv sim test pytest signoff crossings
+.PHONY: all cosim layout venv sim test pytest signoff crossings flow
 
 all: cosim layout
 
@@ -63,3 +63,9 @@ crossings: venv cosim layout
 	  --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
 	python3 -m majra.crossings build/crossings/*.log > build/crossings/table.rst; status=$$?; \
 	cat build/crossings/table.rst; exit $$status
+
+# the logic through the stock OpenROAD flow into build/flow, then the placed load that the power-up deck
+# includes; benches/logic_rail.spice is committed
+flow: venv
+	python3 -m majra.flow build/flow
+	python3 -m majra.logic_rail build/flow benches/logic_rail.spice
