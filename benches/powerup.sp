@@ -6,9 +6,9 @@ majra power-up of the logic's rail
 .param release = 623.5n
 .param sleep = 1020n
 
-* The header's drop is read with 3 mA drawn, more than the logic's whole estimated
-* capacitance charged from ground in a tenth of a clock period.
-.param peak = 3m
+* The header's drop is read with 4 mA drawn, more than the placed cells' capacitance
+* (cload in benches/logic_rail.spice) charged from ground in a tenth of a clock period.
+.param peak = 4m
 
 .include ../cells/majra_core.spice
 
@@ -39,16 +39,12 @@ xpins vddd 0 released vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vdd
 + decision1 decision2 decision3 decision4 decision5 decision6
 + decision7 decision8 decision9 decision10 decision11 decision12 output_isolation
 
-* the gated logic
-* Its own capacitance is an estimate. majra/logic_load.py synthesises majra_logic onto
-* sky130_fd_sc_hd with Yosys (1,071 cells, 10,742 transistors) and sums the gate and
-* diffusion capacitance of every transistor from the kit's netlists and the kit's
-* device models, 19.0 pF at ss. That counts every gate and diffusion as charged from
-* the rail, which overstates the load.
-cload vddl 0 19p
-* Its decap is 120 decap_12 cells (1,800 um2, about 6.2 pF), about what the rows hold
-* beside the cells at 85% placement density.
-xdecap 0 0 vddl vddl sky130_fd_sc_hd__decap_12 m=120
+* the gated logic as the flow placed it
+* benches/logic_rail.spice is written by make flow from the routed majra_logic. Its cells'
+* gate and diffusion capacitance is summed as majra/logic_load.py does, counting every
+* one as charged from the rail, which overstates the load. The decap, fill and tap cells
+* that the flow placed are simulated from the kit's netlists.
+.include logic_rail.spice
 .ic v(vddl)=0
 
 * header copies for its drop and leakage at the corner

@@ -147,9 +147,11 @@ def main():
 
     root = ROOT
     work = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "build/flow")).resolve() / "flow"
+    revision = logic_rail.revision(root)
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_flow(root, work)
+    (work / "revision.txt").write_text(revision + "\n")
 
     layout = None
     for corner, (views, rules) in CORNERS.items():

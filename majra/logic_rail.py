@@ -77,16 +77,20 @@ def deck(placed, source):
 
 
 def revision(root):
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
-    if done.returncode:
-        raise RuntimeError("git describe failed")
-    return done.stdout.strip()
+    """The commit of the flow's inputs, marked where the work tree changes them."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--", *logic_load.RTL, "flow"], cwd=root,
+                             capture_output=True, text=True)
+    if head.returncode or changes.returncode:
+        raise RuntimeError("git could not name the flow's commit")
+    return head.stdout.strip() + (" with changes to the flow's inputs" if changes.stdout.strip() else "")
 
 
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     placed = flow.placed_cells((folder / "flow" / "placed_cells.txt").read_text())
-    source = f"the flow run in {folder} (commit {revision(flow.ROOT)}, OR_SEED {flow.seed((flow.ROOT / flow.CONFIG).read_text())})"
+    run = (folder / "flow" / "revision.txt").read_text().strip()
+    source = f"the flow run in {folder} (commit {run}, OR_SEED {flow.seed((flow.ROOT / flow.CONFIG).read_text())})"
     output.write_text(deck(placed, source))
 
 
