@@ -9,14 +9,14 @@ LAYERS = [((69, 20), 0x2050d0, True), ((70, 20), 0x60b060, True), ((89, 44), 0xe
           ((71, 20), 0xa02070, False), ((69, 44), 0x000000, True)]
 
 
-def main(gds, png, width=800):
+def main(gds, png, width=800, layers=LAYERS):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.clear_layers()
-    for (layer, datatype), colour, filled in LAYERS:
+    for (layer, datatype), colour, filled in layers:
         properties = lay.LayerProperties()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = properties.frame_color = colour
