@@ -6,6 +6,7 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 # the benches' scripts run on the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all cosim layout venv sim test pytest signoff crossings flow
 

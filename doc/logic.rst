@@ -186,8 +186,8 @@ isolation closes in 0.7 ns at the slow corner without the clock. When PD
 falls, the header turns on at once, and the synchroniser lets the reset and the
 isolation go at the second rising edge of CLK. A release 2 ns before an edge
 leaves VDDL 127 ns to rise, and ``benches/powerup.sp`` shows it within 5% of
-VDDD in 23 ns at the slow corner, with the logic's estimated capacitance and
-its decap as the load.
+VDDD in 24 ns at the slow corner, with the placed logic's cells and the decap
+that the flow placed as the load (see Physical design).
 
 ``benches/wake.sp`` holds VDDL at VSSD inside power-down and moves it only
 while the header is off, so the header's current bounds what the gated logic
@@ -246,6 +246,82 @@ a 0-x-1 clock edge as two rising edges, so the logic would run at twice the
 clock rate. The ``delay`` of ``d_cosim`` applies to every output and stands for
 a flip-flop's clock-to-output delay. The bridges' own delays and edges default
 to 1 ns and must be set to what the real cells do.
+
+Physical design
+---------------
+
+``majra_logic`` is placed and routed by the stock OpenROAD flow on sky130hd
+from ``flow/config.mk`` and ``flow/constraint.sdc``. ``make flow`` runs it in
+``build/flow`` and then writes ``benches/logic_rail.spice``, the placed load of
+the power-up deck. The bench ``flow`` runs the same script,
+``python3 -m majra.flow``, in its own run folder. The core is filled to 60%,
+every run uses OR_SEED 1 and two cores, and the gaps left after routing are
+filled with decap cells first and fill cells last.
+
+The flow repairs timing at two corners. The script then reads the final layout
+once for each of four Liberty views, one view to a session, with parasitics
+extracted from the kit's RC rules and a 5% derate, and takes the worst setup or
+hold slack of each corner's two views.
+
+======= ================================ ====================== ========
+Corner  Repaired in the flow             Also timed             RC rules
+======= ================================ ====================== ========
+slow    ss, -40 C, 1.60 V                ss, 100 C, 1.60 V      max
+fast    ff, -40 C, 1.95 V                ff, 100 C, 1.95 V      min
+======= ================================ ====================== ========
+
+VDDL is VDDD (1.71 to 1.89 V) less the header's drop, so 1.60 V and 1.95 V
+bound it. At 1.60 V the registers are slower at -40 C than at 100 C, and at
+1.95 V they are faster. The kit has no view above 100 C, which stands for the
+105 C end of the range.
+
+The ports are constrained as the converter uses them. Rows marked as an
+assumption are not taken from a simulation of the neighbouring block.
+
+============================ ========================================================== ============
+Ports                        Constraint                                                 Basis
+============================ ========================================================== ============
+clk                          8 MHz (125 ns), driven by buf_2                            assumption for the driver
+latch_en                     Generated clock, clk & gate                                RTL
+comp                         6 ns (max) and 0.3 ns (min) after the rising edge of       assumption, from the 5 ns decision_time limit and 1 ns of cells
+                             latch_en, driven by buf_1, registered at the falling edge
+                             of clk
+rst_n                        Released 0 to 0.5 ns after the rising edge of clk, plus    the synchroniser's own cell
+                             the delay of its dfrtp_1 driver
+start, cal                   Up to 25 ns after the rising edge                          assumption
+coef, cal_level              125 ns bound and no hold check, as they never change in a  assumption
+                             conversion that uses them
+dac                          50 ns before the next rising edge, for the DAC to settle   the dac_settling row
+sample, cal_sample           10 ns before the next falling edge, when the DAC moves     assumption
+code, valid, busy, decisions 25 ns before the next rising edge                          assumption
+every output                 10 fF load (an isolation cell and about 100 um of wire)    assumption
+============================ ========================================================== ============
+
+``latch_en`` has no data check at its port because it is a clock there, and it
+is the only unconstrained endpoint allowed. OpenSTA infers no clock-gating
+check at the AND gate that forms ``latch_en``. The gate register changes only
+at the falling edge, while clk is low, which the RTL guarantees.
+
+``violations`` adds the router's own count, a DRC check of the final layout
+with its decap and fill cells, and the antenna check. The figures of the run
+from commit ed26c8e are:
+
+============================== =============================================
+Figure                         Value
+============================== =============================================
+violations                     0
+slack_slow_ns                  0.717 (hold, ss at -40 C)
+slack_fast_ns                  0.254 (hold, ff at -40 C)
+worst setup slack              9.41 ns (dac outputs, ss at -40 C)
+cells                          1,411 logic cells, of which 198 port buffers
+decap, fill and tap            363 decap, 488 fill, 216 tap cells
+core area                      16,000 um2
+placed cells' capacitance      23.5 pF (ss), 22.9 pF (tt), 22.2 pF (ff)
+flow cost                      1,204 CPU seconds over 795 s, 1.5 cores
+============================== =============================================
+
+``doc/majra_logic.png`` shows metal 1 to 4 of the routed logic, drawn by
+``$PYTHON_EXE -m layout.logic_picture`` after ``make flow``.
 
 Verification
 ------------

@@ -65,8 +65,8 @@ bias, comparator, noise and power-up benches contain no array.
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL |
 | units, MIM units off their weight in the extracted array (`signoff/cdac_array.toml`) | 0 | 0 | no corner | extracted array |
 
-The calibrated rows, the model's rows, the logic's self-checking bench and the
-flow rows are not built yet and stand in `signoff/pending`. At typical the
+The calibrated rows, the model's rows and the logic's self-checking bench are
+not built yet and stand in `signoff/pending`. At typical the
 converted range is plus and minus 1.785 V, a gain error of +0.86% untrimmed,
 and the comparator offset read +0.05 mV (the middle of a bisection interval of
 0.094 mV). The power-down current at fast is 0.42 uA from VDDA, 0.45 uA from
@@ -80,6 +80,16 @@ to 3% high for the single unit, from wiring. `doc/cdac_array.png` is its picture
 `$PYTHON_EXE layout/picture.py build/gds/cdac_array.gds doc/cdac_array.png`.
 The kit's standard-cell netlists carry no junction areas, so the always-on
 cells' drain junction leakage is not in the power-down figure.
+
+The logic's flow rows and the power-up row with the placed load were run
+outside that CI run, by `make flow`, `signoff sim` of the bench `flow`, and
+`signoff sim` of `powerup` at each corner. The routed logic has no routing,
+DRC or antenna violation, its worst slack is 0.717 ns at slow and 0.254 ns at
+fast (both hold), and it holds 1,411 cells in a core of 16,000 um2. With those
+cells (23.5 pF at ss) and the decap that the flow placed on VDDL, the rail is
+0.005% below VDDD at slow, 0.025% at typical and 0.038% at fast when the reset
+lets go. `doc/logic.rst` (Physical design) has the corners, the constraints
+and the figures, and `doc/majra_logic.png` is the routed logic's picture.
 
 The six crossings of the specification's ranges and convert at two of them are
 in `doc/crossings.rst`, and every row holds there.
@@ -95,6 +105,11 @@ times, and the always-on cells about 2.2 times, in runs side by side on the
 same machine. The whole CI run took 15 minutes of wall time and 108 CPU
 minutes.
 
+The flow bench is not in that figure. Outside CI it took 1,148 CPU seconds
+over 745 s of wall time (1.5 cores of its two) in `signoff sim`, and 1,204 CPU
+seconds over 795 s in `make flow`, which ran beside it. About 10 CPU minutes of
+that is the router's pin access, run three times on about 910 pins.
+
 ## Commands
 
 | Command | What it does |
@@ -102,6 +117,7 @@ minutes.
 | `make sim` | The main job: the convert bench at the typical corner, which measures the DAC steps and the comparator offset and then runs twelve back-to-back conversions of the whole transistor converter with its logic and the extracted array |
 | `make test` | The tests: the unit tests (pytest), then `signoff run` on `signoff/cdac_array.toml` and on `signoff/majra.toml`, whose last line is the verdict |
 | `make layout` | Draws one side's DAC array into `build/gds/cdac_array.gds` and prints each weight's centroid |
+| `make flow` | Takes the logic through the stock OpenROAD flow in `build/flow` and writes the placed load of the power-up deck, `benches/logic_rail.spice` |
 | `make crossings` | Runs the short benches at six crossings of the specification's ranges, and convert at two, outside CI (see `doc/crossings.rst`) |
 
 Both `make sim` and `make test` create `build/venv` from `requirements.txt` when
@@ -119,7 +135,8 @@ LVS and extraction, and judges every figure against the locked limits in
 signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, `signoff/pending`. It also needs ngspice 45 with its Icarus shim
 for `d_cosim` (`ivlng.vpi` in `/usr/local/lib/ngspice`), Icarus Verilog 13,
-Yosys, Magic, Netgen, KLayout, GNU Make, Python 3.11 with the packages in
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`), Magic, Netgen, KLayout, GNU Make, Python 3.11 with the packages in
 `requirements.txt` (klayout among them, for the array script), and the SKY130
 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -128,10 +145,11 @@ PDK under `$PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `cells/` | One subcircuit a block, and `majra_core.spice`, which wires them with the kit buffers, the header and the always-on cells at the logic interface |
-| `layout/` | The DAC array's drawing script and the script of its picture |
+| `flow/` | The logic's OpenROAD flow configuration, its constraints and the script that reads the final layout |
+| `layout/` | The DAC array's drawing script and the pictures of the array and of the routed logic |
 | `rtl/` | The conversion logic, the always-on cells around it and the `d_cosim` wrapper |
 | `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the crossings' configuration |
-| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the convert bench's script, the array's unit count, the logic's load estimate and the crossings' table |
+| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the convert bench's script, the array's unit count, the logic's load estimate, the flow's script, the placed rail load's generator and the crossings' table |
 | `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `doc/` | The logic's reference, the design review, the crossings, the design failures met and a picture of the drawn array |
