@@ -6,8 +6,9 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 # the benches' scripts run on the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all cosim layout venv sim test pytest signoff crossings sweep histogram curves
+.PHONY: all cosim layout venv sim test pytest signoff crossings flow sweep histogram curves
 
 all: cosim layout
 
@@ -83,3 +84,9 @@ histogram: venv cosim layout
 # the datasheet's deviation and wake curves from the last whole run of signoff/majra.toml
 curves: venv
 	python3 -m majra.curves signoff build/signoff/majra doc
+
+# the logic through the stock OpenROAD flow into build/flow, then the placed load that the power-up deck
+# includes; benches/logic_rail.spice is committed
+flow: venv
+	python3 -m majra.flow build/flow
+	python3 -m majra.logic_rail build/flow benches/logic_rail.spice
