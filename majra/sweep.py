@@ -4,10 +4,12 @@ from pathlib import Path
 
 from . import model_run, spice
 from .model import corner_blocks, evaluate, write_seconds
+from .sweep_table import STATE, source_state
 
 
 def main():
     folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
+    (folder / STATE).write_text(source_state(root) + "\n")
     blocks, vref = corner_blocks(folder, root)
     image, compiling = model_run.compile_model(root, folder)
     seconds = blocks.seconds | {"compile": compiling}

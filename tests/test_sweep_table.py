@@ -1,6 +1,8 @@
 import pytest
 
-from majra.sweep_table import Unreadable, plot, read_log, table
+import subprocess
+
+from majra.sweep_table import STATE, Unreadable, plot, provenance, read_log, source_state, table
 
 LOG = "".join(f"enob_d{percent} = {9.6 - 0.01 * percent:g}\nenob_uncal_d{percent} = {9.6 - 0.9 * percent:g}\nsweeps_d{percent} = 3\n"
               for percent in range(6))
@@ -31,3 +33,28 @@ def test_table_and_picture_name_their_run(tmp_path):
     picture = tmp_path / "sweep.png"
     plot(rows, picture, note)
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and note.encode() in picture.read_bytes()
+
+
+def test_provenance_needs_the_state_that_the_run_wrote(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(LOG)
+    with pytest.raises(Unreadable):
+        provenance(log)
+    (tmp_path / STATE).write_text("commit 1234567\n")
+    assert provenance(log).endswith(f"from the run in {tmp_path}, made at commit 1234567.")
+
+
+def test_source_state_names_the_commit_and_what_differs(tmp_path):
+    assert source_state(tmp_path) == "no commit that git could name"
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "majra").mkdir()
+    (tmp_path / "majra" / "sar.py").write_text("a\n")
+    git("add", ".")
+    git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-qm", "one")
+    assert source_state(tmp_path).startswith("commit ") and "with" not in source_state(tmp_path)
+    (tmp_path / "majra" / "sar.py").write_text("b\n")
+    (tmp_path / "majra" / "enob.py").write_text("c\n")
+    state = source_state(tmp_path)
+    assert state.endswith(", with majra/sar.py changed from it, with majra/enob.py not committed")
