@@ -84,6 +84,24 @@ cells' drain junction leakage is not in the power-down figure.
 The six crossings of the specification's ranges and convert at two of them are
 in `doc/crossings.rst`, and every row holds there.
 
+## Model
+
+The model bench (`model`) simulates the blocks at its corner and then runs
+the gated logic through `model/majra_model.sv` in Icarus. The convert bench's
+weight deck gives each decision's step, one MIM unit's capacitance and the
+comparator offset, with the extracted array, and a `.noise` deck of the
+preamplifier gives the comparator noise, an estimate that leaves out the latch.
+The first four weights are then scaled by 1 - 0.9d, 1 + 0.8d, 1 - 0.6d and
+1 + 0.7d at d = 5%, and the top-plate capacitance changes by as much as their
+sum. A calibration record of 1024 DAC-generated levels with random codes feeds
+the coefficient search, and a coherent sine of 0.90 full scale (4096 samples,
+127 cycles) is converted with the searched and with the design coefficients.
+Both sine runs draw the same noise, and every seed is fixed. The bench prints
+`enob`, `enob_uncal` and `sweeps`, and the figures that the model used
+(`offset_mv`, `noise_mv`, `c_total_ff` and `weight_1` to `weight_12` in
+units). In single runs at tt, slow and fast, the weight deck took 81 to 89 CPU
+seconds, the noise deck under one, and the three Icarus runs 10 to 12 together.
+
 ## Cost
 
 One transistor conversion with the extracted array and the always-on cells
@@ -103,6 +121,7 @@ minutes.
 | `make test` | The tests: the unit tests (pytest), then `signoff run` on `signoff/cdac_array.toml` and on `signoff/majra.toml`, whose last line is the verdict |
 | `make layout` | Draws one side's DAC array into `build/gds/cdac_array.gds` and prints each weight's centroid |
 | `make crossings` | Runs the short benches at six crossings of the specification's ranges, and convert at two, outside CI (see `doc/crossings.rst`) |
+| `make sweep` | Runs the model at typical with the first four weights off by d from 0 to 5%, outside CI, and writes `doc/sweep.rst` and `doc/sweep.png` |
 
 Both `make sim` and `make test` create `build/venv` from `requirements.txt` when
 it is missing and run the benches' scripts with it. `.ci/run` installs the Debian
@@ -130,8 +149,9 @@ PDK under `$PDK_ROOT` (default `/opt/pdk`).
 | `cells/` | One subcircuit a block, and `majra_core.spice`, which wires them with the kit buffers, the header and the always-on cells at the logic interface |
 | `layout/` | The DAC array's drawing script and the script of its picture |
 | `rtl/` | The conversion logic, the always-on cells around it and the `d_cosim` wrapper |
-| `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the crossings' configuration |
-| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the convert bench's script, the array's unit count, the logic's load estimate and the crossings' table |
+| `model/` | The real-number model of the analog blocks and the Icarus top that runs the logic through it |
+| `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the configurations of the crossings and the sweep |
+| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the convert and model benches' scripts, the block simulations behind the model, the array's unit count, the logic's load estimate, and the tables of the crossings and the sweep |
 | `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
-| `doc/` | The logic's reference, the design review, the crossings, the design failures met and a picture of the drawn array |
+| `doc/` | The logic's reference, the design review, the crossings, the weight-error sweep, the design failures met and a picture of the drawn array |
