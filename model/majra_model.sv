@@ -32,13 +32,14 @@ module majra_model (
   real         drawn;
 
   initial begin
-    string path;
-    string name;
-    real   value;
-    int    file;
-    int    count;
-    int    index;
-    string digits;
+    string       path;
+    string       name;
+    real         value;
+    int          file;
+    int          index;
+    int          slot;
+    string       digits;
+    logic [18:0] seen;
 
     comp = 1'b0;
     foreach (weight[k])
@@ -48,33 +49,47 @@ module majra_model (
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "majra_model: cannot open %s", path);
-    count = 0;
+
+    // every value exactly once, in any order
+    seen = '0;
     while ($fscanf(file, "%s %f\n", name, value) == 2) begin
-      count++;
       digits = name.substr(7, name.len() - 1);
       index = (name.len() > 7 && name.substr(0, 6) == "weight_") ? digits.atoi() : 0;
-      if (name == "vref")
-        vref = value;
-      else if (name == "c_total")
-        c_total = value;
-      else if (name == "offset")
-        offset = value;
-      else if (name == "noise")
-        noise = value;
-      else if (name == "temperature")
-        temperature = value;
-      else if (name == "decide_ns")
-        decide_ns = value;
-      else if (name == "seed")
-        seed = int'(value);
-      else if (index >= 1 && index <= 12)
+      if (index >= 1 && index <= 12 && name == $sformatf("weight_%0d", index)) begin
         weight[12 - index] = value;
-      else
+        slot = 6 + index;
+      end else if (name == "vref") begin
+        vref = value;
+        slot = 0;
+      end else if (name == "c_total") begin
+        c_total = value;
+        slot = 1;
+      end else if (name == "offset") begin
+        offset = value;
+        slot = 2;
+      end else if (name == "noise") begin
+        noise = value;
+        slot = 3;
+      end else if (name == "temperature") begin
+        temperature = value;
+        slot = 4;
+      end else if (name == "decide_ns") begin
+        decide_ns = value;
+        slot = 5;
+      end else if (name == "seed") begin
+        seed = int'(value);
+        slot = 6;
+      end else
         $fatal(1, "majra_model: unknown value %s in %s", name, path);
+      if (seen[slot])
+        $fatal(1, "majra_model: %s is given twice in %s", name, path);
+      seen[slot] = 1'b1;
     end
+    if (!$feof(file))
+      $fatal(1, "majra_model: unreadable line after %0d values in %s", $countones(seen), path);
     $fclose(file);
-    if (c_total <= 0.0 || count < 16)
-      $fatal(1, "majra_model: %s holds %0d values, without a positive c_total or all twelve weights", path, count);
+    if (seen != '1 || c_total <= 0.0)
+      $fatal(1, "majra_model: %s holds %0d of the 19 values, or a c_total that is not positive", path, $countones(seen));
     foreach (weight[k])
       if (weight[k] <= 0.0)
         $fatal(1, "majra_model: weight %0d is missing or not positive", 12 - k);

@@ -181,9 +181,15 @@ def test_run_stops_on_an_unreadable_stimulus_line(image, tmp_path, line):
         model_run.run(image, tmp_path, "garbled", quiet(), f"input 0.1\n{line}\n", DESIGN)
 
 
-def test_run_stops_on_a_garbled_model_file(image, tmp_path):
+@pytest.mark.parametrize("garble", [lambda text: text.replace("weight_7 ", "weight_77 "), lambda text: text.replace("weight_7 ", "weight_7x "),
+                                    lambda text: text.replace("noise 0", "noise x"), lambda text: text.replace("seed 1", "seed x"),
+                                    lambda text: text.replace("noise 0\n", ""), lambda text: text + "offset 0\n",
+                                    lambda text: text.replace("c_total ", "c_total -")])
+def test_run_stops_on_a_garbled_model_file(image, tmp_path, garble):
+    text = quiet()
+    assert garble(text) != text
     with pytest.raises(model_run.ModelFailed):
-        model_run.run(image, tmp_path, "garbled", quiet().replace("weight_7", "weight_77"), "input 0.1\n", DESIGN)
+        model_run.run(image, tmp_path, "garbled", garble(text), "input 0.1\n", DESIGN)
 
 
 def test_records_must_match_the_stimulus(tmp_path):
