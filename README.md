@@ -99,8 +99,9 @@ the coefficient search, and a coherent sine of 0.90 full scale (4096 samples,
 Both sine runs draw the same noise, and every seed is fixed. The bench prints
 `enob`, `enob_uncal` and `sweeps`, and the figures that the model used
 (`offset_mv`, `noise_mv`, `c_total_ff` and `weight_1` to `weight_12` in
-units). In single runs at tt, slow and fast, the weight deck took 81 to 89 CPU
-seconds, the noise deck under one, and the three Icarus runs 10 to 12 together.
+units). In the single runs at tt, slow and fast made while the bench was built,
+with other work on the machine, the weight deck took 81 to 125 CPU seconds, the
+noise deck about one, and the three Icarus runs 8 to 12 together.
 
 ## Cost
 
