@@ -6,8 +6,9 @@ LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
 # the benches' scripts run on the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all cosim layout venv sim test pytest signoff crossings sweep
+.PHONY: all cosim layout venv sim test pytest signoff crossings flow sweep histogram curves
 
 all: cosim layout
 
@@ -69,3 +70,23 @@ sweep: venv layout
 	rm -rf build/sweep
 	signoff sim benches/sweep.toml sweep --corner tt --samples 0 --out build/sweep
 	python3 -m majra.sweep_table build/sweep/spec/sweep/tt/command.log doc/sweep.rst doc/sweep.png
+
+# the model's code-density INL and DNL on a slow ramp at each corner, calibrated, outside CI
+HISTOGRAM_CORNERS = tt slow fast
+
+histogram: venv cosim layout
+	rm -rf build/histogram
+	for corner in $(HISTOGRAM_CORNERS); do \
+	  signoff sim benches/histogram.toml histogram --corner $$corner --samples 0 --out build/histogram/$$corner || exit 1; \
+	done
+	python3 -m majra.curves histogram build/histogram doc/histogram.png
+
+# the datasheet's deviation and wake curves from the last whole run of signoff/majra.toml
+curves: venv
+	python3 -m majra.curves signoff build/signoff/majra doc
+
+# the logic through the stock OpenROAD flow into build/flow, then the placed load that the power-up deck
+# includes; benches/logic_rail.spice is committed
+flow: venv
+	python3 -m majra.flow build/flow
+	python3 -m majra.logic_rail build/flow benches/logic_rail.spice

@@ -186,8 +186,8 @@ isolation closes in 0.7 ns at the slow corner without the clock. When PD
 falls, the header turns on at once, and the synchroniser lets the reset and the
 isolation go at the second rising edge of CLK. A release 2 ns before an edge
 leaves VDDL 127 ns to rise, and ``benches/powerup.sp`` shows it within 5% of
-VDDD in 23 ns at the slow corner, with the logic's estimated capacitance and
-its decap as the load.
+VDDD in 24 ns at the slow corner, with the placed logic's cells and the decap
+that the flow placed as the load (see Physical design).
 
 ``benches/wake.sp`` holds VDDL at VSSD inside power-down and moves it only
 while the header is off, so the header's current bounds what the gated logic
@@ -247,6 +247,82 @@ clock rate. The ``delay`` of ``d_cosim`` applies to every output and stands for
 a flip-flop's clock-to-output delay. The bridges' own delays and edges default
 to 1 ns and must be set to what the real cells do.
 
+Physical design
+---------------
+
+``majra_logic`` is placed and routed by the stock OpenROAD flow on sky130hd
+from ``flow/config.mk`` and ``flow/constraint.sdc``. ``make flow`` runs it in
+``build/flow`` and then writes ``benches/logic_rail.spice``, the placed load of
+the power-up deck. The bench ``flow`` runs the same script,
+``python3 -m majra.flow``, in its own run folder. The core is filled to 60%,
+every run uses OR_SEED 1 and two cores, and the gaps left after routing are
+filled with decap cells first and fill cells last.
+
+The flow repairs timing at two corners. The script then reads the final layout
+once for each of four Liberty views, one view to a session, with parasitics
+extracted from the kit's RC rules and a 5% derate, and takes the worst setup or
+hold slack of each corner's two views.
+
+======= ================================ ====================== ========
+Corner  Repaired in the flow             Also timed             RC rules
+======= ================================ ====================== ========
+slow    ss, -40 C, 1.60 V                ss, 100 C, 1.60 V      max
+fast    ff, -40 C, 1.95 V                ff, 100 C, 1.95 V      min
+======= ================================ ====================== ========
+
+VDDL is VDDD (1.71 to 1.89 V) less the header's drop, so 1.60 V and 1.95 V
+bound it. At 1.60 V the registers are slower at -40 C than at 100 C, and at
+1.95 V they are faster. The kit has no view above 100 C, which stands for the
+105 C end of the range.
+
+The ports are constrained as the converter uses them. Rows marked as an
+assumption are not taken from a simulation of the neighbouring block.
+
+============================ ========================================================== ============
+Ports                        Constraint                                                 Basis
+============================ ========================================================== ============
+clk                          8 MHz (125 ns), driven by buf_2                            assumption for the driver
+latch_en                     Generated clock, clk & gate                                RTL
+comp                         6 ns (max) and 0.3 ns (min) after the rising edge of       assumption, from the 5 ns decision_time limit and 1 ns of cells
+                             latch_en, driven by buf_1, registered at the falling edge
+                             of clk
+rst_n                        Released 0 to 0.5 ns after the rising edge of clk, plus    the synchroniser's own cell
+                             the delay of its dfrtp_1 driver
+start, cal                   Up to 25 ns after the rising edge                          assumption
+coef, cal_level              125 ns bound and no hold check, as they never change in a  assumption
+                             conversion that uses them
+dac                          50 ns before the next rising edge, for the DAC to settle   the dac_settling row
+sample, cal_sample           10 ns before the next falling edge, when the DAC moves     assumption
+code, valid, busy, decisions 25 ns before the next rising edge                          assumption
+every output                 10 fF load (an isolation cell and about 100 um of wire)    assumption
+============================ ========================================================== ============
+
+``latch_en`` has no data check at its port because it is a clock there, and it
+is the only unconstrained endpoint allowed. OpenSTA infers no clock-gating
+check at the AND gate that forms ``latch_en``. The gate register changes only
+at the falling edge, while clk is low, which the RTL guarantees.
+
+``violations`` adds the router's own count, a DRC check of the final layout
+with its decap and fill cells, and the antenna check. The figures of the run
+from commit ed26c8e are:
+
+============================== =============================================
+Figure                         Value
+============================== =============================================
+violations                     0
+slack_slow_ns                  0.717 (hold, ss at -40 C)
+slack_fast_ns                  0.254 (hold, ff at -40 C)
+worst setup slack              9.41 ns (dac outputs, ss at -40 C)
+cells                          1,411 logic cells, of which 198 port buffers
+decap, fill and tap            363 decap, 488 fill, 216 tap cells
+core area                      16,000 um2
+placed cells' capacitance      23.5 pF (ss), 22.9 pF (tt), 22.2 pF (ff)
+flow cost                      1,204 CPU seconds over 795 s, 1.5 cores
+============================== =============================================
+
+``doc/majra_logic.png`` shows metal 1 to 4 of the routed logic, drawn by
+``$PYTHON_EXE -m layout.logic_picture`` after ``make flow``.
+
 Verification
 ------------
 
@@ -255,13 +331,15 @@ Verification
 FAIL or UNKNOWN line, or a missing PASS line. The always-on cells come from the
 kit's functional models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with
 ``FUNCTIONAL`` defined and ``UNIT_DELAY`` defined empty, which compile without
-a warning). Each testbench drives ``majra_digital`` with a behavioural
-comparator that resets a trial above the level held at sampling. In
-``majra_digital`` every output of the gated logic is x while its rail is down,
-so the isolation alone keeps the pins known. The rail comes up 50 ns after PD
-falls, more than twice what the power-up deck shows, and goes down 1 ns after
-PD rises. Every conversion is checked twice a cycle against the timing above,
-and every output is checked for x and z at each clock and control edge.
+a warning). The testbenches drive ``majra_digital``, and all but ``tb_model``
+use a behavioural comparator that resets a trial above the level held at
+sampling. In ``majra_digital`` every output of the gated logic is x while its
+rail is down, so the isolation alone keeps the pins known. The rail comes up
+50 ns after PD falls, more than twice what the power-up deck shows, and goes
+down 1 ns after PD rises. Every conversion is checked twice a cycle against the
+timing above, and every output is checked for x and z at each clock and
+control edge. Each testbench has its own limit in simulated time (the
+``TIMEOUT`` parameter), after which it fails with a timeout.
 
 ============== ================================================================================
 Testbench      Covers
@@ -273,7 +351,56 @@ tb_powerdown   Power-down in a conversion, a short pulse, and pd with the clock 
                the rail off and the reset held until the second edge after release
 tb_start       Idle with start low, start lowered or pulsed inside a conversion, start in wake
 tb_calibration Calibration conversions and changes of cal and cal_level inside conversions
+tb_model       The logic around the real-number model: 24 conversions begun, normal and in
+               calibration mode, with pd, rst_n, start and cal each changed inside one
 ============== ================================================================================
+
+Bench around the model
+----------------------
+
+``tb_model`` connects ``model/majra_model.sv`` to ``majra_digital`` in place of
+the behavioural comparator. The model and the testbench read the same file,
+``tests/cases/logic_model.txt``, given as ``+model=FILE``. It holds the design
+weights of 8 fF units with the first four scaled by 0.955, 1.04, 0.97 and
+1.035 (the weight errors of the model bench at d = 5%), a top-plate parasitic
+of 150 fF, an offset of 0.4 mV, and no noise or kT/C, so the expected transfer
+is exact. The coefficient pins carry the model's own weights scaled to the
+design sum of 1023.75 and rounded to quarters, which differ from the design set.
+
+The expected decisions come from an ideal trial-and-reset SAR in real
+arithmetic over the model's steps, in the testbench and not in the RTL. A
+normal conversion converts the input that the testbench applied, and a
+calibration conversion converts the level code's equivalent input,
+(m - c) times the steps. The expected code is the output sum in real
+arithmetic. Every input and level lies at least 0.25 mV from the comparator's
+threshold at each of its twelve trials, and the testbench counts a failure
+otherwise. Each code inside 0.95 of the range is also checked within 1 LSB of
+the ideal line, which guards the reference itself.
+
+========================= ==========================================================================
+Event inside a conversion Checked
+========================= ==========================================================================
+cal and cal_level changed The calibration conversion converts its own level
+for a cycle in decisions
+cal raised or lowered in  Only the next conversion changes mode
+tracking
+pd in tracking            No valid from the conversion, known outputs at their power-down levels, and
+                          the conversion after the wake right
+rst_n in decisions        The same, for a calibration conversion
+start lowered in          The conversion finishes with its code and no other begins
+decisions
+pd in decisions           As pd in tracking
+========================= ==========================================================================
+
+``python3 -m majra.logic_bench`` is the logic bench of the sign-off. It runs
+``tb_reset`` and prints ``unknown_outputs``, then ``tb_model`` and prints
+``failures``, the testbench's count of failed checks. The count must agree with
+the failure reports before the verdict. A testbench that does not compile
+cleanly, stops with an error, times out, or gives no single verdict makes the
+command exit with 1 and print no figure. The command took 0.86 CPU seconds
+(``tb_model`` 0.30 to compile and 0.12 to run). ``tests/faults/sum_truncates.patch``
+makes the adder truncate in place of rounding, and with it the bench printed
+``failures = 5``.
 
 ``tests/logic/cosim_smoke.sp`` runs the wrapper in ``d_cosim`` with real
 bridges for one conversion after its reset lets go, with a behavioural
