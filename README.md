@@ -110,7 +110,7 @@ Both sine runs draw the same noise, and every seed is fixed. The bench prints
 `enob`, `enob_uncal` and `sweeps`, and the figures that the model used
 (`offset_mv`, `noise_mv`, `c_total_ff` and `weight_1` to `weight_12` in
 units). In the single runs at tt, slow and fast made while the bench was built,
-with other work on the machine, the weight deck took 81 to 125 CPU seconds, the
+with other work on the machine, the weight deck took 80 to 125 CPU seconds, the
 noise deck about one, and the three Icarus runs 8 to 12 together.
 
 ## Cost
