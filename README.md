@@ -94,6 +94,25 @@ and the figures, and `doc/majra_logic.png` is the routed logic's picture.
 The six crossings of the specification's ranges and convert at two of them are
 in `doc/crossings.rst`, and every row holds there.
 
+## Model
+
+The model bench (`model`) simulates the blocks at its corner and then runs
+the gated logic through `model/majra_model.sv` in Icarus. The convert bench's
+weight deck gives each decision's step, one MIM unit's capacitance and the
+comparator offset, with the extracted array, and a `.noise` deck of the
+preamplifier gives the comparator noise, an estimate that leaves out the latch.
+The first four weights are then scaled by 1 - 0.9d, 1 + 0.8d, 1 - 0.6d and
+1 + 0.7d at d = 5%, and the top-plate capacitance changes by as much as their
+sum. A calibration record of 1024 DAC-generated levels with random codes feeds
+the coefficient search, and a coherent sine of 0.90 full scale (4096 samples,
+127 cycles) is converted with the searched and with the design coefficients.
+Both sine runs draw the same noise, and every seed is fixed. The bench prints
+`enob`, `enob_uncal` and `sweeps`, and the figures that the model used
+(`offset_mv`, `noise_mv`, `c_total_ff` and `weight_1` to `weight_12` in
+units). In the single runs at tt, slow and fast made while the bench was built,
+with other work on the machine, the weight deck took 80 to 125 CPU seconds, the
+noise deck about one, and the three Icarus runs 8 to 12 together.
+
 ## Cost
 
 One transistor conversion with the extracted array and the always-on cells
@@ -119,6 +138,7 @@ that is the router's pin access, run three times on about 910 pins.
 | `make layout` | Draws one side's DAC array into `build/gds/cdac_array.gds` and prints each weight's centroid |
 | `make flow` | Takes the logic through the stock OpenROAD flow in `build/flow` and writes the placed load of the power-up deck, `benches/logic_rail.spice` |
 | `make crossings` | Runs the short benches at six crossings of the specification's ranges, and convert at two, outside CI (see `doc/crossings.rst`) |
+| `make sweep` | Runs the model at typical with the first four weights off by d from 0 to 5%, outside CI, and writes `doc/sweep.rst` and `doc/sweep.png` |
 
 Both `make sim` and `make test` create `build/venv` from `requirements.txt` when
 it is missing and run the benches' scripts with it. `.ci/run` installs the Debian
@@ -148,9 +168,9 @@ PDK under `$PDK_ROOT` (default `/opt/pdk`).
 | `flow/` | The logic's OpenROAD flow configuration, its constraints and the script that reads the final layout |
 | `layout/` | The DAC array's drawing script and the pictures of the array and of the routed logic |
 | `rtl/` | The conversion logic, the always-on cells around it and the `d_cosim` wrapper |
-| `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the crossings' configuration |
-| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the coefficient search, the ENOB fit, the convert, model and logic benches' scripts, the array's unit count, the flow's script, the placed rail load's generator and the crossings' table |
-| `model/` | The real-number model of the sampling, the DAC and the comparator |
+| `model/` | The real-number model of the sampling, the DAC and the comparator, and the Icarus top that runs the logic through it |
+| `benches/` | ngspice decks of the benches, the logic harness that the converter decks share, and the configurations of the crossings and the sweep |
+| `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the coefficient search, the ENOB fit, the convert, model and logic benches' scripts, the block simulations behind the model, the array's unit count, the flow's script, the placed rail load's generator, and the tables of the crossings and the sweep |
 | `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/`, the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
-| `doc/` | The logic's reference, the design review, the crossings, the design failures met and a picture of the drawn array |
+| `doc/` | The logic's reference, the design review, the crossings, the weight-error sweep, the design failures met and a picture of the drawn array |
