@@ -1,5 +1,3 @@
-"""Block simulations at one corner that give the real-number model its figures."""
-
 from dataclasses import dataclass
 
 import numpy as np

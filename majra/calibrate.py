@@ -1,5 +1,3 @@
-"""MSB-first search of the output coefficients over a record of DAC-generated levels."""
-
 from dataclasses import dataclass
 
 import numpy as np

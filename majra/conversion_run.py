@@ -1,5 +1,3 @@
-"""Back-to-back conversions of the whole converter, with the logic in d_cosim."""
-
 import re
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""ENOB of a coherent sine record by the four-parameter fit of IEEE 1241, referred to the full-scale range."""
-
 import math
 from typing import NamedTuple
 

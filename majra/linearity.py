@@ -1,5 +1,3 @@
-"""Deviation of measured codes from the line through the end points."""
-
 import numpy as np
 
 

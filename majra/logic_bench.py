@@ -1,5 +1,3 @@
-"""The logic bench for signoff: the Icarus reset test and the self-checking bench around the model."""
-
 import os
 import re
 import subprocess

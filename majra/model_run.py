@@ -1,5 +1,3 @@
-"""The logic converting through the real-number model in Icarus, and the records that the model bench runs."""
-
 import resource
 import subprocess
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Test inputs placed at the centres of unit steps whose codes sit close to an integer."""
-
 import numpy as np
 
 from .sar import decide, raw_code

@@ -1,5 +1,3 @@
-"""Trial-and-reset SAR with measured weights, and the output sum of the logic."""
-
 import numpy as np
 
 from .weights import MID

@@ -1,5 +1,3 @@
-"""Running ngspice from the benches' own scripts."""
-
 import os
 import re
 import resource

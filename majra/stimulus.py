@@ -1,5 +1,3 @@
-"""Piecewise-linear sources and their edges, for the bench decks that the scripts write."""
-
 EDGE = 1e-9
 
 # supplies, the reference through its bond wire, and VCM through its source resistance

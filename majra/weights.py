@@ -1,5 +1,3 @@
-"""DAC weights and the tracking code of the sub-binary SAR."""
-
 RADIX = 1.78
 DECISIONS = 12
 TOLERANCE = 0.05
