@@ -165,3 +165,59 @@ Unknown outputs reached the pins in the logic's test
    the same time step. The model's rail now falls 1 ns after PD. The
    transistor isolation closes 0.4 to 0.7 ns after PD, and the real rail takes
    microseconds to fall.
+
+The search's last sweep shrank the coefficients
+   Judged on the raw mean-square error, a quarter-LSB step on one coefficient
+   won by shrinking the whole set, so the MSB drifted 0.4 to 0.6 LSB low and the
+   sum fell by more than an LSB. Each quarter-LSB step is now compared with the
+   set scaled to the design sum, and the set is scaled back before rounding.
+
+Two calibration levels sat on a decision edge in the logic's bench
+   Levels taken over from the behavioural testbench lay 0.002 mV and 0.14 mV
+   from a trial's threshold once the model carried the 5% weight pattern. The
+   bench's own margin check caught them, and its levels now lie at least
+   0.4 mV from every threshold.
+
+The model's noise deck printed no value
+   ``gain[0]`` on the result of a one-point ``ac lin`` is indexing a scalar in
+   ngspice, and the noise figure came out empty. The deck divides by the
+   scalar itself.
+
+A model test disagreed with the SAR reference on a tie
+   With whole-unit weights a DAC level can land exactly on a trial, and the
+   summing order of Python and SystemVerilog then settles the tie differently.
+   The test levels carry an offset of 0.3 of a unit.
+
+The code spread was taken for the comparator noise
+   A redundant SAR corrects most decisions that noise flips, so 4 mV of
+   comparator noise gave only 2.8 mV of code spread. The model's noise test
+   counts how often the first trial is kept with the top plates one sigma
+   above the threshold (15.9% expected).
+
+The layout check found thousands of false shorts
+   ``drt::check_drc`` run after ``extract_parasitics`` in the same OpenROAD
+   session reported 5,431 shorts, and none before it. The flow's report script
+   checks the layout before it extracts.
+
+A timing session deleted the layout check's report
+   Each session of the report script cleared the reports folder, so the timing
+   sessions removed the DRC report of the first. Only the layout session
+   clears it now.
+
+The router's warnings failed the flow bench
+   DRT-0349 warnings on reading the technology matched the bench's warning
+   check. Only timing, extraction, antenna, database and error lines fail a
+   run now.
+
+latch_en showed as an unconstrained endpoint
+   It is a generated clock on its own output port, so OpenSTA lists it as
+   unconstrained. It is the one endpoint that the flow bench allows, and a
+   test covers that.
+
+No test input suited both coefficient sets
+   The convert bench places each input where the searched coefficients and
+   those of the simulated weights both give a code within an eighth of an LSB.
+   Two sets whose codes differ by half an LSB over the whole search span can
+   never do that, because every code lies on an odd eighth. The searched set
+   keeps the eighth, the other set is allowed three eighths where no step
+   suits both, and the search span is 16 units.
