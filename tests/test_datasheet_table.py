@@ -1,0 +1,48 @@
+import pytest
+
+from majra.datasheet_table import cell, table, values
+
+LIMITS = """
+[[spec]]
+name = "gain"
+about = "Gain"
+figure = "convert.gain_lsb"
+unit = "LSB"
+max = 1.0
+
+[[spec]]
+name = "speed"
+about = "Speed"
+figure = "model.speed"
+min = 9.0
+corners = ["tt"]
+"""
+
+
+def write(tmp_path, records):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "majra.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in records))
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.7), (0.7, 0.2)])
+def test_the_worst_sample_is_kept_in_either_order(tmp_path, order):
+    write(tmp_path, [f"gain,tt_sample_{index + 1},{value},LSB,schematic" for index, value in enumerate(order)])
+    found = values(tmp_path / "values.csv")
+    assert cell({"max": 1.0}, found["gain"], "tt") == "0.7 (worst of 2 samples)"
+    assert cell({"min": 0.0}, found["gain"], "tt") == "0.2 (worst of 2 samples)"
+
+
+def test_rows_corners_and_sources(tmp_path):
+    write(tmp_path, ["gain,tt,0.5,LSB,schematic", "gain,slow,0.9,LSB,schematic", "speed,tt,9.5,,schematic"])
+    text = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X")
+    assert "run X" in text.splitlines()[0]
+    assert "     - 0.9" in text and "     - not run" in text and "     - n/a" in text
+    assert "model, figures from transistors" in text and "at least 9" in text
+
+
+@pytest.mark.parametrize("records", [[], ["gain,tt,abc,LSB,schematic"]])
+def test_an_empty_or_garbled_record_fails(tmp_path, records):
+    write(tmp_path, records)
+    with pytest.raises(ValueError):
+        values(tmp_path / "values.csv")
