@@ -14,6 +14,7 @@ CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 RELEASE = 3e-6
 SAMPLED_AFTER = 1e-6
+SHOWN_NS = 300
 FIGURE = (6.0, 3.4)
 
 
@@ -68,15 +69,16 @@ def wake_plot(run, target):
     figure, axes = plt.subplots(figsize=FIGURE)
     for corner in CORNERS:
         time, share = bias_after_release(run / "spec" / "bias" / corner / "bias_current.txt")
-        axes.plot(time * 1e9, share * 100, color=COLOURS[corner], label=corner)
-    axes.axhspan(99, 101, color="grey", alpha=0.2, label="within 1%")
-    axes.axvline(SAMPLED_AFTER * 1e9, color="black", linestyle="--", linewidth=0.8, label="first sample")
-    axes.set_xlim(-50, 1100)
-    axes.set_ylim(0, 120)
+        after = time >= 0
+        axes.semilogy(time[after] * 1e9, np.maximum(np.abs(share[after] - 1), 1e-5) * 100, color=COLOURS[corner],
+                      label=corner)
+    axes.axhline(1, color="black", linestyle="--", linewidth=0.8, label="1%")
+    axes.set_xlim(0, SHOWN_NS)
+    axes.set_ylim(1e-2, 2e3)
     axes.set_xlabel("time after power-down release (ns)")
-    axes.set_ylabel("bias current (% of final)")
-    axes.set_title("Bias start-up after power-down, transistors")
-    axes.legend(loc="lower right")
+    axes.set_ylabel("bias current error (% of final)")
+    axes.set_title(f"Bias start-up after power-down, transistors; sampling at {SAMPLED_AFTER * 1e9:.0f} ns", fontsize=10)
+    axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(target, dpi=100)
 
@@ -87,13 +89,14 @@ def histogram_plot(folder, target):
         data = np.loadtxt(folder / corner / "spec" / "histogram" / corner / "linearity.txt")
         if data.ndim != 2 or data.shape != (1022, 3):
             raise ValueError(f"the {corner} ramp's linearity file holds {data.shape}, not 1022 codes")
-        upper.plot(data[:, 0], data[:, 1], color=COLOURS[corner], linewidth=0.6, label=corner)
+        if corner == "tt":
+            upper.plot(data[:, 0], data[:, 1], ".", color=COLOURS[corner], markersize=2, label=corner)
         lower.plot(data[:, 0], data[:, 2], color=COLOURS[corner], linewidth=0.8, label=corner)
-    upper.set_ylabel("DNL (LSB)")
+    upper.set_ylabel("DNL at tt (LSB)")
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
     upper.set_title("Model, calibrated: code density of a slow ramp")
-    upper.legend(loc="upper right", ncol=3)
+    lower.legend(loc="upper right", ncol=3)
     figure.tight_layout()
     figure.savefig(target, dpi=100)
 

@@ -19,14 +19,10 @@ SOURCES = {
 
 
 def rows(configuration):
-    """Every row of the configuration and the files it includes, in order, stretch rows last."""
-    found, pending = [], [Path(configuration)]
-    while pending:
-        path = pending.pop(0)
-        data = tomllib.loads(path.read_text())
-        if "include" in data:
-            pending.append(Path(data["include"]))
-        found += data.get("spec", [])
+    """Every row of the configuration, those of the files it includes first, stretch rows last."""
+    data = tomllib.loads(Path(configuration).read_text())
+    found = rows(data["include"]) if "include" in data else []
+    found += data.get("spec", [])
     return sorted(found, key=lambda row: bool(row.get("stretch")))
 
 
@@ -60,7 +56,8 @@ def cell(row, taken, corner):
     """The row's figure at one corner; mismatch samples give their worst, marked with the count."""
     if "corners" in row and corner not in row["corners"]:
         return "n/a"
-    samples = [figure for where, figures in taken.items() if where.startswith(f"{corner}_sample_") for figure in figures]
+    samples = [figure for where, figures in taken.items() if where.replace(" ", "_").startswith(f"{corner}_sample_")
+               for figure in figures]
     plain = taken.get(corner, [])
     if samples:
         return f"{worst(row, samples):.4g} (worst of {len(samples)} samples)"

@@ -27,7 +27,7 @@ def write(tmp_path, records):
 
 @pytest.mark.parametrize("order", [(0.2, 0.7), (0.7, 0.2)])
 def test_the_worst_sample_is_kept_in_either_order(tmp_path, order):
-    write(tmp_path, [f"gain,tt_sample_{index + 1},{value},LSB,schematic" for index, value in enumerate(order)])
+    write(tmp_path, [f"gain,tt sample {index + 1},{value},LSB,schematic" for index, value in enumerate(order)])
     found = values(tmp_path / "values.csv")
     assert cell({"max": 1.0}, found["gain"], "tt") == "0.7 (worst of 2 samples)"
     assert cell({"min": 0.0}, found["gain"], "tt") == "0.2 (worst of 2 samples)"
