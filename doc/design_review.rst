@@ -161,7 +161,7 @@ the design and a test or run that covers it.
        samples were predicted from an offset that their conversions did not
        show.
      - low
-     - A bisection of eight sampled decisions reads the offset to 0.094 mV
+     - A bisection of nine sampled decisions reads the offset to 0.094 mV
        with the top plates floating, in the session that keeps the sample's
        draw. The latch's decision is stepped at 0.05 ns.
      - Rows ``decision_misses`` and ``decision_misses_mismatch`` (convert

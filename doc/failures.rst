@@ -221,3 +221,9 @@ No test input suited both coefficient sets
    never do that, because every code lies on an odd eighth. The searched set
    keeps the eighth, the other set is allowed three eighths where no step
    suits both, and the search span is 16 units.
+
+The offset bisection had little room left in the mismatch samples
+   The three fixed-seed samples read offsets of +9.7, -9.3 and -0.8 mV, and the
+   bisection spanned plus and minus 12 mV, so a sample of about 1.5 sigma would
+   have stopped the bench. The span is now plus and minus 24 mV in nine trials,
+   with the same resolution of 0.094 mV.

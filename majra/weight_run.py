@@ -12,8 +12,8 @@ TRACK = (100e-9, 350e-9)
 LATCH_EDGES = (400e-9, 525e-9)
 DECIDED = 640e-9
 OFFSET_STOP = 660e-9
-OFFSET_SPAN = 12e-3
-TRIALS = 8
+OFFSET_SPAN = 24e-3
+TRIALS = 9
 
 # steps: top plates tied to VCM, then each bit raised from the tracking code alone
 CAL = (700e-9, 1000e-9)

@@ -33,68 +33,51 @@ kit cells on VDDD that isolate its outputs and release its reset.
 ## Results
 
 Figures of one clean-clone run of `.ci/run` (through `make test`) on
-20 December 2026, taken from its `spec/values.csv` and the benches' logs. The
-drawn DAC array is simulated extracted (C only) in the convert, wake and
-front-end benches. Every other block is simulated from its SPICE schematic with
-estimated wire loads, and the kit's standard cells from the kit's netlists. The
-bias, comparator, noise and power-up benches contain no array.
+21 December 2026, which ended SIGNOFF PASS for both configurations, taken from
+its `spec/values.csv` and the benches' logs. The drawn DAC array is simulated
+extracted (C only) in the convert, model, wake and front-end benches, and the
+model takes its figures from the same corner's transistor simulations. Every
+other block is simulated from its SPICE schematic with estimated wire loads,
+and the kit's standard cells from the kit's netlists. `doc/datasheet.rst` has
+every row at every corner from the same run.
 
-| Row | Limit | Typical | Worst over tt, slow and fast | Netlist |
+| Row | Limit | Typical | Worst over tt, slow and fast | Source |
 |---|---|---|---|---|
-| function_tt, eight DC inputs from the end-point line, coefficients from the simulated weights | 1.0 LSB | 0.65 LSB | typical only | extracted array |
-| function, the same at every corner | 1.5 LSB | 0.65 LSB | 0.67 LSB (fast) | extracted array |
-| function_mismatch, the same in three mismatch samples at typical | 1.0 LSB | 0.19 LSB worst sample | typical only | extracted array |
-| decision_misses, conversions that differ from the prediction of the run's own steps and offset | 0 | 0 | 0, and 0 in each mismatch sample | extracted array |
-| overrange, an input 10% beyond full scale and the next conversion | 0 code errors | 0 | 0 | extracted array |
-| upward_trial, input half a unit below the second trial | 0.5 unit | 0 | 0 | extracted array |
-| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 52.4 uA | typical only | extracted array |
-| wake, conversion sampled 1 us after power-down release, codes read at the pins | 1 LSB | 0.00003 LSB (equal codes) | 0.0002 LSB (slow, equal codes) | extracted array |
-| interrupted_conversion, valids from a conversion cut by power-down | 0 | 0 | 0 | extracted array |
-| powerdown_current, VDDA, VDDD and VREF | 2 uA at fast | 0.25 uA (printed, the row is judged at fast) | 0.87 uA (fast) | extracted array |
-| dac_settling, MSB step 50 ns after its edge | 0.1 LSB | 0.0004 LSB | 0.012 LSB (slow) | extracted array |
-| hold_droop, top plates held 1.6 us beyond the rails | 0.1 LSB | 0.0006 LSB | 0.045 LSB (fast) | extracted array |
-| sampling_error, differential, at plus and minus full scale | 0.1 LSB | 0.060 LSB | 0.080 LSB (fast) | extracted array |
-| top_parasitic, one side's top plate | 200 fF | 120 fF | 121 fF (slow) | extracted array |
+| linearity, eight DC inputs from the end-point line, searched coefficients | 1.5 LSB | 0.68 LSB | 0.81 LSB (slow) | transistors, array extracted |
+| linearity_tt, the same in three mismatch samples at typical | 1.0 LSB | 0.22 LSB worst sample | typical only | transistors, array extracted |
+| agreement, model against transistor codes, each less its zero-input code | 1.0 LSB | 0 | 0 | model and transistors |
+| function, coefficients from the simulated weights | 1.5 LSB | 0.65 LSB | 0.67 LSB (fast) | transistors, array extracted |
+| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 52.4 uA | typical only | transistors, array extracted |
+| wake, conversion sampled 1 us after power-down release | 1 LSB | 0.00003 LSB (equal codes) | 0.0002 LSB (slow, equal codes) | transistors, array extracted |
+| powerdown_current, VDDA, VDDD and VREF | 2 uA at fast | 0.25 uA (printed) | 0.87 uA (fast) | transistors, array extracted |
+| noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) | schematic |
+| enob, calibrated, first four weights off by up to 4.5% (d = 5%) | 9.0 bit | 9.59 bit | 9.56 bit (slow) | model |
+| enob_uncalibrated, design coefficients, same weight errors | printed | 5.20 bit | 5.20 bit | model |
 | startup, bias to within 1% | 600 ns | 80.8 ns | 99.0 ns (slow) | schematic |
 | stability, peak return ratio of the bias loop | -2 dB | -5.14 dB | -4.96 dB (fast) | schematic |
-| startup_rails, start-up nodes beyond the rails | 200 mV | 64 mV | 73 mV (fast) | schematic |
-| noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) | schematic |
-| comparator_decisions, 1 mV and 0.35 mV after a large residue | 0 | 0 | 0 | schematic |
-| decision_time | 5 ns | 0.31 ns | 0.41 ns (slow) | schematic |
-| logic_rail_powerup, VDDL below VDDD when the logic's reset lets go | 5% | 0.024% | 0.036% (fast) | schematic, estimated logic load |
+| logic_bench, failed checks around the model | 0 | 0 | no corner | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL |
-| units, MIM units off their weight in the extracted array (`signoff/cdac_array.toml`) | 0 | 0 | no corner | extracted array |
+| flow_violations, routing, DRC and antenna | 0 | 0 | no corner | routed logic |
+| flow_slack_slow and flow_slack_fast, 5% derate | 0 ns | 0.717 ns (slow, hold) | 0.254 ns (fast, hold) | routed logic |
 
-The calibrated rows, the model's rows and the flow rows are not built yet and
-stand in `signoff/pending`. At typical the
-converted range is plus and minus 1.785 V, a gain error of +0.86% untrimmed,
-and the comparator offset read +0.05 mV (the middle of a bisection interval of
-0.094 mV). The power-down current at fast is 0.42 uA from VDDA, 0.45 uA from
-VDDD and 0.001 uA from VREF. Of the VDDD share, 0.012 uA is the header's bound
-on the gated logic (VDDL held at VSSD), and about half is the running clock in
-the always-on synchroniser. Two windows of the power-down average, 1 us apart,
-differ by 0.003 uA. The array's own configuration passes DRC, LVS and
-extraction, with 24,306 um2 a side. Its unit bench printed each weight's
-extracted capacitance within 0.1% of its design ratio for weights 1 to 7, and up
-to 3% high for the single unit, from wiring. `doc/cdac_array.png` is its picture, drawn by
-`$PYTHON_EXE layout/picture.py build/gds/cdac_array.gds doc/cdac_array.png`.
-The kit's standard-cell netlists carry no junction areas, so the always-on
-cells' drain junction leakage is not in the power-down figure.
+Every project row holds as well (the datasheet's table lists them), and so do
+the stretch row for model ENOB of 9.5 (9.56 bit worst) and the array's own
+configuration, `signoff/cdac_array.toml` (DRC, LVS, extraction and no MIM unit
+off its weight). The 1 MS/s stretch mode is not built. Each planted fault
+failed its row: the bias pull-up switched by PD (startup_rails), the sum
+truncated in place of rounded (logic_bench), the P-side array's bits 3 and 4
+crossed (enob) and one MSB unit on the wrong bottom plate in the array's own
+configuration. At typical the converted range is plus and minus 1.785 V, a
+gain error of +0.86% untrimmed, and the comparator offset read +0.05 mV (the
+middle of a bisection interval of 0.094 mV). The power-down current at fast is
+0.42 uA from VDDA, 0.45 uA from VDDD and 0.001 uA from VREF, of which 0.012 uA
+is the header's bound on the gated logic (VDDL held at VSSD). The kit's
+standard-cell netlists carry no junction areas, so the always-on cells' drain
+junction leakage is not in the power-down figure. The six crossings of the
+specification's ranges and convert at two of them are in `doc/crossings.rst`,
+where every row held in the runs made before the model existed.
 
-The logic's flow rows and the power-up row with the placed load were run
-outside that CI run, by `make flow`, `signoff sim` of the bench `flow`, and
-`signoff sim` of `powerup` at each corner. The routed logic has no routing,
-DRC or antenna violation, its worst slack is 0.717 ns at slow and 0.254 ns at
-fast (both hold), and it holds 1,411 cells in a core of 16,000 um2. With those
-cells (23.5 pF at ss) and the decap that the flow placed on VDDL, the rail is
-0.005% below VDDD at slow, 0.025% at typical and 0.038% at fast when the reset
-lets go. `doc/logic.rst` (Physical design) has the corners, the constraints
-and the figures, and `doc/majra_logic.png` is the routed logic's picture.
-
-The six crossings of the specification's ranges and convert at two of them are
-in `doc/crossings.rst`, and every row holds there.
-
-## Model
+## Model and calibration
 
 The model bench (`model`) simulates the blocks at its corner and then runs
 the gated logic through `model/majra_model.sv` in Icarus. The convert bench's
@@ -104,30 +87,36 @@ preamplifier gives the comparator noise, an estimate that leaves out the latch.
 The first four weights are then scaled by 1 - 0.9d, 1 + 0.8d, 1 - 0.6d and
 1 + 0.7d at d = 5%, and the top-plate capacitance changes by as much as their
 sum. A calibration record of 1024 DAC-generated levels with random codes feeds
-the coefficient search, and a coherent sine of 0.90 full scale (4096 samples,
-127 cycles) is converted with the searched and with the design coefficients.
-Both sine runs draw the same noise, and every seed is fixed. The bench prints
-`enob`, `enob_uncal` and `sweeps`, and the figures that the model used
-(`offset_mv`, `noise_mv`, `c_total_ff` and `weight_1` to `weight_12` in
-units). In the single runs at tt, slow and fast made while the bench was built,
-with other work on the machine, the weight deck took 80 to 125 CPU seconds, the
-noise deck about one, and the three Icarus runs 8 to 12 together.
+the coefficient search (`majra/calibrate.py`), and a coherent sine of 0.90 full
+scale (4096 samples, 127 cycles) is converted with the searched and with the
+design coefficients. The ENOB is the four-parameter sine fit of IEEE 1241
+(`majra/enob.py`), referred to the 1024-code range. Both sine runs draw the
+same noise, and every seed is fixed.
+
+The convert bench runs the same search on a record from the model with its
+own simulated weights, offset and noise, and gives the transistor conversions
+the searched coefficients. The function rows take the same decisions summed
+with the coefficients of the simulated weights. Each input is placed on a unit
+step whose code lies within an eighth of an LSB of an integer for the searched
+set, and within an eighth (or, where no step allows it, three eighths) for the
+other.
+
+`make sweep` records the ENOB against d at typical in `doc/sweep.rst`, and
+`make histogram` the model's code-density INL and DNL on a slow ramp at each
+corner. The search's coefficients leave a few codes missing there, where the
+coefficients of the simulated weights leave none (see the datasheet's
+Linearity section).
 
 ## Cost
 
-One transistor conversion with the extracted array and the always-on cells
-cost 61 to 65 CPU seconds in that run, where six convert runs shared eight
-cores with the other benches (`cpu.txt` in each convert run folder), against a
-budget of 20 s. Against the first cut's conversion, the drawn array makes a
-conversion about 1.37 times dearer, the finer steps at each latch edge 1.38
-times, and the always-on cells about 2.2 times, in runs side by side on the
-same machine. The whole CI run took 15 minutes of wall time and 108 CPU
-minutes.
-
-The flow bench is not in that figure. Outside CI it took 1,148 CPU seconds
-over 745 s of wall time (1.5 cores of its two) in `signoff sim`, and 1,204 CPU
-seconds over 795 s in `make flow`, which ran beside it. About 10 CPU minutes of
-that is the router's pin access, run three times on about 910 pins.
+The whole CI run took 29 minutes of wall time and 149 CPU minutes. The
+transistor conversions dominate it, at 64 to 73 CPU seconds a conversion
+(`cpu.txt` in each convert run folder, twelve conversions in 766 to 881 s)
+against a budget of 20 s, with the weight deck adding 112 to 131 s to each
+convert run. The flow bench took 1,004 CPU seconds over 670 s of wall time, and each
+model run about 2 CPU minutes, almost all of it the weight deck (100 to 118 CPU
+seconds) and 5 to 7 seconds of Icarus. The three fault runs took 197 s of wall
+time.
 
 ## Commands
 
@@ -139,6 +128,8 @@ that is the router's pin access, run three times on about 910 pins.
 | `make flow` | Takes the logic through the stock OpenROAD flow in `build/flow` and writes the placed load of the power-up deck, `benches/logic_rail.spice` |
 | `make crossings` | Runs the short benches at six crossings of the specification's ranges, and convert at two, outside CI (see `doc/crossings.rst`) |
 | `make sweep` | Runs the model at typical with the first four weights off by d from 0 to 5%, outside CI, and writes `doc/sweep.rst` and `doc/sweep.png` |
+| `make histogram` | Runs the model's slow ramp at tt, slow and fast, outside CI, and draws `doc/histogram.png` |
+| `make curves` | Draws the datasheet's deviation and wake curves from the last whole run in `build/signoff/majra` |
 
 Both `make sim` and `make test` create `build/venv` from `requirements.txt` when
 it is missing and run the benches' scripts with it. `.ci/run` installs the Debian
@@ -173,4 +164,4 @@ PDK under `$PDK_ROOT` (default `/opt/pdk`).
 | `majra/` | Weights, the SAR's transfer, input placement, the end-point deviation, the coefficient search, the ENOB fit, the convert, model and logic benches' scripts, the block simulations behind the model, the array's unit count, the flow's script, the placed rail load's generator, and the tables of the crossings and the sweep |
 | `tests/` | Unit tests, the logic's Icarus testbenches in `tests/logic/`, the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
-| `doc/` | The logic's reference, the design review, the crossings, the weight-error sweep, the design failures met and a picture of the drawn array |
+| `doc/` | The datasheet and its curves, the logic's reference, the design review, the crossings, the weight-error sweep, the design failures met, and pictures of the drawn array and the routed logic |
