@@ -174,9 +174,9 @@ simulations.
 ============================= ========== ========== ==========
 Code density, calibrated      tt         slow       fast
 ============================= ========== ========== ==========
-Largest DNL                   @@DNLTT@@  @@DNLSS@@  @@DNLFF@@
-Largest INL                   @@INLTT@@  @@INLSS@@  @@INLFF@@
-Missing codes                 @@MISTT@@  @@MISSS@@  @@MISFF@@
+Largest DNL                   1.00 LSB   1.00 LSB   1.00 LSB
+Largest INL                   0.76 LSB   0.88 LSB   0.72 LSB
+Missing codes                 5          8          4
 ============================= ========== ========== ==========
 
 One unit of the DAC is 0.78 output LSB, so the codes are 0.78 or 1.56 LSB
