@@ -199,8 +199,8 @@ the design and a test or run that covers it.
        go.
      - medium
      - A deck of the header, the synchroniser and the isolation with the
-       logic's estimated capacitance and decap, PD released 2 ns before a
-       clock edge.
+       capacitance and decap of the flow's placed logic, PD released 2 ns
+       before a clock edge.
      - Row ``logic_rail_powerup`` (power-up deck, every corner)
    * - S11
      - The always-on cells' power-down budget was low.
