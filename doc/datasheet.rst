@@ -121,9 +121,10 @@ Calibration
 A calibration conversion samples a level that the DAC generates. With CAL high
 the bootstrapped switches stay open, both top plates are tied to VCM, and the P
 side holds CAL_LEVEL while the N side holds its complement. The conversion then
-proceeds as a normal one. The level's value in the coefficients is exactly the
-sum of L_k over the bits of CAL_LEVEL, so the decisions show how far the
-coefficients are from the weights.
+proceeds as a normal one. With coefficients that match the weights, the sum of
+a level's decisions equals the same sum over the bits of CAL_LEVEL, so the
+difference between the two shows how far the coefficients are from the
+weights.
 
 The search (``majra/calibrate.py``) takes a record of such conversions with
 random level codes and finds the coefficients MSB first. For each coefficient
@@ -135,7 +136,7 @@ error does not change when every coefficient scales together. Sweeps repeat
 until nothing moves, eight at most, and a last sweep steps each coefficient by
 its stored resolution of 0.25 LSB. A record of 1024 levels, with levels beyond
 90% of the range drawn again, converts in 2 ms. The coefficients are pins, so
-they survive power-down and need to be found once for a part and a supply.
+they survive power-down.
 
 Performance
 -----------
