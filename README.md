@@ -33,7 +33,8 @@ kit cells on VDDD that isolate its outputs and release its reset.
 ## Results
 
 Figures of one clean-clone run of `.ci/run` (through `make test`) on
-21 December 2026, which ended SIGNOFF PASS for both configurations, taken from
+21 December 2026 at commit 7a59e50, which ended SIGNOFF PASS for both
+configurations, taken from
 its `spec/values.csv` and the benches' logs. The drawn DAC array is simulated
 extracted (C only) in the convert, model, wake and front-end benches, and the
 model takes its figures from the same corner's transistor simulations. Every
@@ -109,14 +110,14 @@ Linearity section).
 
 ## Cost
 
-The whole CI run took 29 minutes of wall time and 149 CPU minutes. The
-transistor conversions dominate it, at 64 to 73 CPU seconds a conversion
-(`cpu.txt` in each convert run folder, twelve conversions in 766 to 881 s)
-against a budget of 20 s, with the weight deck adding 112 to 131 s to each
-convert run. The flow bench took 1,004 CPU seconds over 670 s of wall time, and each
-model run about 2 CPU minutes, almost all of it the weight deck (100 to 118 CPU
-seconds) and 5 to 7 seconds of Icarus. The three fault runs took 197 s of wall
-time.
+The whole CI run took 28.5 minutes of wall time and 148 CPU minutes. The
+transistor conversions dominate it, at 62 to 71 CPU seconds a conversion
+(`cpu.txt` in each convert run folder, twelve conversions in 749 to 854 s)
+against a budget of 20 s, with the weight deck adding 126 to 146 s to each
+convert run. The flow bench took 1,035 CPU seconds over 705 s of wall time,
+and each model run about 2 CPU minutes, almost all of it the weight deck (113
+to 133 CPU seconds) and 5 to 7 seconds of Icarus. The three fault runs took
+186 s of wall time.
 
 ## Commands
 
