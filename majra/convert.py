@@ -6,7 +6,6 @@ import numpy as np
 
 from . import conversion_run, model_run, spice
 from .blocks import measure
-from .calibrate import search
 from .linearity import worst_deviation
 from .placement import below_trial, place, targets
 from .sar import code, decide, raw_code
@@ -100,18 +99,15 @@ def main():
     def parameters(seed):
         return model_run.parameters(vref, blocks.c_total, blocks.weights, offset, blocks.noise, blocks.temperature, seed)
 
-    levels = model_run.calibration_levels()
-    _, level_decisions, seconds["calibration"] = model_run.run(image, folder, "calibration", parameters(CALIBRATION_SEED),
-                                                               model_run.stimulus(levels=levels), design)
-    calibration = search(levels, level_decisions, design)
-    coefficients = [float(value) for value in calibration.coefficients]
+    calibration, coefficients = model_run.calibrate(image, folder, "calibration", parameters(CALIBRATION_SEED), design,
+                                                    seconds)
 
     inputs = bench_inputs(steps, offset, [coefficients, weight_coefficients])
     expected = decide(inputs, steps, offset)
 
     # the model on the zero and spread inputs
-    model_codes, _, seconds["model_inputs"] = model_run.run(image, folder, "inputs", parameters(INPUTS_SEED),
-                                                            model_run.stimulus(inputs=inputs[:9]), coefficients)
+    model_codes, _ = model_run.checked_run(image, folder, "model_inputs", parameters(INPUTS_SEED),
+                                           model_run.stimulus(inputs=inputs[:9]), coefficients, seconds)
 
     # conversions back to back
     link = folder / "majra_cosim.vvp"

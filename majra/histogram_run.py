@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from . import model_run, spice
-from .calibrate import search
 from .histogram import CODES, figures, linearity, ramp
 from .model import corner_blocks, write_seconds
 from .weights import WEIGHTS, design_coefficients
@@ -27,16 +26,13 @@ def main():
         return model_run.parameters(vref, blocks.c_total, blocks.weights, blocks.offset, blocks.noise, blocks.temperature, seed)
 
     # calibration on the model's own levels
-    levels = model_run.calibration_levels()
-    _, decisions, seconds["calibration"] = model_run.run(image, folder, "calibration", parameters(CALIBRATION_SEED),
-                                                         model_run.stimulus(levels=levels), design)
-    coefficients = [float(value) for value in search(levels, decisions, design).coefficients]
+    _, coefficients = model_run.calibrate(image, folder, "calibration", parameters(CALIBRATION_SEED), design, seconds)
 
     # a slow ramp a little beyond the converted range at both ends
     reach = OVERDRIVE * blocks.steps.sum() / 2
     inputs = ramp(-reach, reach, int(HITS * CODES * OVERDRIVE))
-    codes, _, seconds["ramp"] = model_run.run(image, folder, "ramp", parameters(RAMP_SEED), model_run.stimulus(inputs=inputs),
-                                              coefficients)
+    codes, _ = model_run.checked_run(image, folder, "ramp", parameters(RAMP_SEED), model_run.stimulus(inputs=inputs),
+                                     coefficients, seconds)
     write_seconds(folder, seconds)
 
     dnl, inl = linearity(codes)

@@ -7,10 +7,8 @@ import numpy as np
 
 from . import model_run, spice
 from .blocks import measure
-from .calibrate import search
 from .convert import KIT
 from .enob import enob
-from .sar import code, raw_code
 from .weights import WEIGHTS, design_coefficients
 
 ERROR = 0.05
@@ -28,13 +26,6 @@ class Outcome:
     seconds: dict = field(default_factory=dict)
 
 
-def converted(image, folder, name, parameters, stimulus, coefficients, seconds):
-    codes, decisions, seconds[name] = model_run.run(image, folder, name, parameters, stimulus, coefficients)
-    if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
-        raise ValueError(f"in {name} the logic's codes differ from the sum of its own decisions")
-    return codes, decisions
-
-
 def evaluate(image, folder, blocks, vref, d, prefix=""):
     """Calibrate the model with the first four weights off by d, then convert the sine both ways."""
     weights, c_total = model_run.with_weight_errors(blocks.weights, blocks.c_total, d)
@@ -45,21 +36,15 @@ def evaluate(image, folder, blocks, vref, d, prefix=""):
         return model_run.parameters(vref, c_total, weights, blocks.offset, blocks.noise, blocks.temperature, seed)
 
     # calibration record
-    levels = model_run.calibration_levels()
-    _, decisions = converted(image, folder, f"{prefix}calibration", parameters(CALIBRATION_SEED),
-                             model_run.stimulus(levels=levels), design, seconds)
-    if not (model_run.exercised(levels) and model_run.exercised(decisions)):
-        raise ValueError("the calibration record leaves a bit or a decision that never takes both values")
-    found = search(levels, decisions, design)
-    coefficients = [float(value) for value in found.coefficients]
-    if len(coefficients) != len(design) or any(value * 4 != round(value * 4) for value in coefficients):
-        raise ValueError(f"the search returned {coefficients}, not twelve coefficients on the quarter-LSB grid")
+    found, coefficients = model_run.calibrate(image, folder, f"{prefix}calibration", parameters(CALIBRATION_SEED), design,
+                                              seconds)
 
     # sine, calibrated and with the design coefficients
     # Both runs draw the same noise, so the two figures differ by the coefficients alone.
     sine = model_run.stimulus(inputs=model_run.sine(vref))
-    calibrated, _ = converted(image, folder, f"{prefix}sine", parameters(SINE_SEED), sine, coefficients, seconds)
-    uncalibrated, _ = converted(image, folder, f"{prefix}sine_uncal", parameters(SINE_SEED), sine, design, seconds)
+    calibrated, _ = model_run.checked_run(image, folder, f"{prefix}sine", parameters(SINE_SEED), sine, coefficients, seconds)
+    uncalibrated, _ = model_run.checked_run(image, folder, f"{prefix}sine_uncal", parameters(SINE_SEED), sine, design,
+                                            seconds)
     return Outcome(enob(calibrated, model_run.CYCLES), enob(uncalibrated, model_run.CYCLES), int(found.sweeps),
                    weights, c_total, seconds)
 

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .calibrate import search
 from .conversion_run import coefficient_hex, read_record
+from .sar import code, raw_code
 from .weights import MID, UNITS, WEIGHTS
 
 SOURCES = ["model/majra_run.sv", "model/majra_model.sv", "rtl/majra_ctrl.sv", "rtl/majra_sum.sv", "rtl/majra_logic.sv"]
@@ -99,6 +101,27 @@ def run(image, folder, name, parameter_text, stimulus_text, coefficients):
         raise ModelFailed(f"the model's run {name} failed: {output.strip()[-400:]}")
     codes, decisions = records(files["record"], count)
     return codes, decisions, seconds
+
+
+def checked_run(image, folder, name, parameter_text, stimulus_text, coefficients, seconds):
+    """run, with the logic's codes held to the sum of its own decisions and the CPU seconds kept in seconds."""
+    codes, decisions, seconds[name] = run(image, folder, name, parameter_text, stimulus_text, coefficients)
+    if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
+        raise ValueError(f"in {name} the logic's codes differ from the sum of its own decisions")
+    return codes, decisions
+
+
+def calibrate(image, folder, name, parameter_text, design, seconds):
+    """The search on a calibration record that the model converts; its result and the coefficients as floats."""
+    levels = calibration_levels()
+    _, decisions = checked_run(image, folder, name, parameter_text, stimulus(levels=levels), design, seconds)
+    if not (exercised(levels) and exercised(decisions)):
+        raise ValueError("the calibration record leaves a bit or a decision that never takes both values")
+    found = search(levels, decisions, design)
+    coefficients = [float(value) for value in found.coefficients]
+    if len(coefficients) != len(design) or any(value * 4 != round(value * 4) for value in coefficients):
+        raise ValueError(f"the search returned {coefficients}, not twelve coefficients on the quarter-LSB grid")
+    return found, coefficients
 
 
 def records(path, count):
