@@ -16,7 +16,7 @@ the first conversion after release is sampled 1 us later.
 Every figure below names the run that made it and whether it comes from the
 transistors (ngspice, with the drawn DAC array extracted), the schematic of a
 block, the real-number model, the RTL or the routed logic. Unless a section names another run, the figures come from the clean-clone
-run of the project's CI on 21 December 2026 at commit 7a59e50, which ended
+run of the project's CI on 21 December 2026 at commit 5950779, which ended
 SIGNOFF PASS. The
 table under Performance is written from that run's figures by
 ``majra/datasheet_table.py``.

@@ -33,7 +33,7 @@ kit cells on VDDD that isolate its outputs and release its reset.
 ## Results
 
 Figures of one clean-clone run of `.ci/run` (through `make test`) on
-21 December 2026 at commit 7a59e50, which ended SIGNOFF PASS for both
+21 December 2026 at commit 5950779, which ended SIGNOFF PASS for both
 configurations, taken from
 its `spec/values.csv` and the benches' logs. The drawn DAC array is simulated
 extracted (C only) in the convert, model, wake and front-end benches, and the
@@ -110,14 +110,15 @@ Linearity section).
 
 ## Cost
 
-The whole CI run took 28.5 minutes of wall time and 148 CPU minutes. The
-transistor conversions dominate it, at 62 to 71 CPU seconds a conversion
-(`cpu.txt` in each convert run folder, twelve conversions in 749 to 854 s)
-against a budget of 20 s, with the weight deck adding 126 to 146 s to each
-convert run. The flow bench took 1,035 CPU seconds over 705 s of wall time,
-and each model run about 2 CPU minutes, almost all of it the weight deck (113
-to 133 CPU seconds) and 5 to 7 seconds of Icarus. The three fault runs took
-186 s of wall time.
+The whole CI run took 25 minutes of wall time and 130 CPU minutes. The
+transistor conversions dominate it, at 58 to 61 CPU seconds a conversion
+(`cpu.txt` in each convert run folder, twelve conversions in 694 to 726 s)
+against a budget of 20 s, with the weight deck adding 102 to 130 s to each
+convert run. The flow bench took 805 CPU seconds over 536 s of wall time, and
+each model run about 2 CPU minutes, almost all of it the weight deck (91 to
+130 CPU seconds) and 5 to 7 seconds of Icarus. The three fault runs took 203 s
+of wall time. Two earlier clean-clone runs of the same day (commits 3fcb003
+and 7a59e50) gave the same row figures and took 29 and 28.5 minutes.
 
 ## Commands
 
