@@ -1,5 +1,5 @@
 bias start-up and loop stability
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * supply ramp, then a power-down pulse
 vdda vdda 0 pwl(0 0 100n {vdd})

@@ -1,6 +1,6 @@
 preamp noise, an estimate
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * vn_mv is the preamplifier's differential output noise, integrated from
 * 10 kHz to 10 GHz (over a hundred times its bandwidth), divided by its

@@ -50,21 +50,24 @@ run that covers it.
        missing unit would pass unseen.
      - high
      - A configuration of kind analog for the drawn array alone.
-     - Not built yet; listed in ``signoff/pending`` as ``cdac_array_layout``
+     - ``signoff/cdac_array.toml`` (DRC, LVS, extraction and the row
+       ``units``); the planted fault ``cdac_array_msb_unit_on_bot2``
    * - 5
      - Quantisation is 1.29 mV rms, so the ENOB budget was high and a 0.95 FS
        sine clips with 5% weight errors.
      - medium
      - Sine at 0.90 FS, budget 9.6 bit, top-plate parasitic below 200 fF.
-     - The model bench, not built yet (``model`` in ``signoff/pending``); the
-       parasitic is held by the row ``top_parasitic``
+     - Row ``enob`` (model bench, every corner) and ``make sweep`` over d;
+       the parasitic is held by the row ``top_parasitic``
    * - 6
      - The calibration search drifts to the smallest scale its window allows
        and its grid is coarser than the stored resolution.
      - medium
      - Rescale to the design sum after each sweep, repeat until nothing moves,
        and finish with a quarter-LSB sweep.
-     - Not built yet (``calibration_search`` in ``signoff/pending``)
+     - ``tests/test_calibrate.py`` (recovery of a known weight pattern, the
+       quarter-LSB grid); row ``enob``. The search still stops short of
+       its optimum (third review, R5)
    * - 7
      - The CPU time of the convert runs was counted too low for CI.
      - medium
@@ -170,7 +173,8 @@ the design and a test or run that covers it.
      - Eight placed inputs cannot show code widths.
      - medium
      - A histogram of the model on a slow ramp, for the datasheet.
-     - Not built yet (``datasheet`` and ``model`` in ``signoff/pending``)
+     - ``make histogram`` (the datasheet's Linearity section and
+       ``doc/histogram.png``)
    * - S7
      - Six weights are odd and cannot be placed in point-symmetric pairs on
        an even grid.

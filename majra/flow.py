@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+from . import logic_load, logic_rail
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "flow/config.mk"
 SDC = "flow/constraint.sdc"
@@ -89,13 +91,6 @@ def core_area(text):
     return float(single(rf"^core_area_um2 = {NUMBER}\s*$", text, "core area"))
 
 
-def placed_cells(text):
-    counts = {name: int(count) for name, count in re.findall(r"^placed (sky130_fd_sc_hd__\w+) (\d+)\s*$", text, re.M)}
-    if not counts:
-        raise ValueError("no placed cells listed")
-    return counts
-
-
 def seed(config):
     return int(single(r"^export OR_SEED = (\d+)\s*$", config, "OR_SEED"))
 
@@ -105,6 +100,16 @@ def worst_slack(results):
     if not results:
         raise ValueError("no timing results")
     return min(min(pair) for pair in results.values())
+
+
+def revision(root):
+    """The commit of the flow's inputs, marked where the work tree changes them."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--", *logic_load.RTL, "flow"], cwd=root,
+                             capture_output=True, text=True)
+    if head.returncode or changes.returncode:
+        raise RuntimeError("git could not name the flow's commit")
+    return head.stdout.strip() + (" with changes to the flow's inputs" if changes.stdout.strip() else "")
 
 
 def run_flow(root, work):
@@ -143,15 +148,13 @@ def report(root, work, view, rules, layout):
 
 
 def main():
-    from . import logic_rail
-
     root = ROOT
     work = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "build/flow")).resolve() / "flow"
-    revision = logic_rail.revision(root)
+    commit = revision(root)
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_flow(root, work)
-    (work / "revision.txt").write_text(revision + "\n")
+    (work / "revision.txt").write_text(f"commit {commit}, OR_SEED {seed((root / CONFIG).read_text())}\n")
 
     layout = None
     for corner, (views, rules) in CORNERS.items():
@@ -173,7 +176,7 @@ def main():
     print(f"violations = {route + final + antennas}")
     print(f"core_area_um2 = {core_area(layout):.1f}")
 
-    placed = placed_cells(layout)
+    placed = logic_rail.placed_cells(layout)
     (work / "placed_cells.txt").write_text("".join(f"placed {name} {count}\n" for name, count in sorted(placed.items())))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - start

@@ -55,14 +55,6 @@ def verdict_lines(output):
     return lines, verdicts[0]
 
 
-def unknown_outputs(output):
-    """Unknown-output reports of the test, which must give exactly one verdict after them."""
-    lines, verdict = verdict_lines(output)
-    if any(line.startswith("UNKNOWN output") for line in lines[verdict:]):
-        raise RuntimeError("the reset test did not end with one verdict after its reports")
-    return sum(line.startswith("UNKNOWN output") for line in lines)
-
-
 def failed_checks(output):
     """Failed checks of a self-checking bench, which must agree with its reports and must not time out."""
     lines, verdict = verdict_lines(output)
@@ -78,9 +70,10 @@ def failed_checks(output):
 
 def main():
     root = Path.cwd()
-    unknown = unknown_outputs(run_bench(root, RESET_TEST))
+    # the reset row counts every failed check of the reset test: unknown outputs, reset values and wake timing
+    reset_failures = failed_checks(run_bench(root, RESET_TEST))
     failures = failed_checks(run_bench(root, MODEL_BENCH))
-    print(f"unknown_outputs = {unknown}")
+    print(f"unknown_outputs = {reset_failures}")
     print(f"failures = {failures}")
 
 

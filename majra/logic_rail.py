@@ -1,9 +1,8 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import flow, logic_load, spice
+from . import logic_load, spice
 
 PHYSICAL = re.compile(r"sky130_fd_sc_hd__(decap_\d+|fill_\d+|tapvpwrvgnd_1)$")
 # no gate or diffusion on the rail: conb_1 is two poly resistors, and an antenna diode sits
@@ -11,6 +10,13 @@ PHYSICAL = re.compile(r"sky130_fd_sc_hd__(decap_\d+|fill_\d+|tapvpwrvgnd_1)$")
 NO_RAIL_LOAD = {"sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__diode_2"}
 CORNERS = ["tt", "ss", "ff"]
 RAIL = {"VGND": "0", "VNB": "0", "VPB": "vddl", "VPWR": "vddl"}
+
+
+def placed_cells(text):
+    counts = {name: int(count) for name, count in re.findall(r"^placed (sky130_fd_sc_hd__\w+) (\d+)\s*$", text, re.M)}
+    if not counts:
+        raise ValueError("no placed cells listed")
+    return counts
 
 
 def split(placed):
@@ -76,21 +82,11 @@ def deck(placed, source):
     return "\n".join(lines) + "\n"
 
 
-def revision(root):
-    """The commit of the flow's inputs, marked where the work tree changes them."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    changes = subprocess.run(["git", "status", "--porcelain", "--", *logic_load.RTL, "flow"], cwd=root,
-                             capture_output=True, text=True)
-    if head.returncode or changes.returncode:
-        raise RuntimeError("git could not name the flow's commit")
-    return head.stdout.strip() + (" with changes to the flow's inputs" if changes.stdout.strip() else "")
-
-
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    placed = flow.placed_cells((folder / "flow" / "placed_cells.txt").read_text())
+    placed = placed_cells((folder / "flow" / "placed_cells.txt").read_text())
     run = (folder / "flow" / "revision.txt").read_text().strip()
-    source = f"the flow run in {folder} (commit {run}, OR_SEED {flow.seed((flow.ROOT / flow.CONFIG).read_text())})"
+    source = f"the flow run in {folder} ({run})"
     output.write_text(deck(placed, source))
 
 

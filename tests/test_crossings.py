@@ -96,5 +96,5 @@ def test_a_row_not_built_yet_is_shown_pending_and_does_not_fail(tmp_path, capsys
 
 
 def test_pending_rows_are_read_from_the_converter_keys_only():
-    text = "majra:spec:linearity   the model is not built\\ncdac_array:spec:units  x\\nmodel  not built\\n"
+    text = "majra:spec:linearity   the model is not built\ncdac_array:spec:units  x\nmodel  not built\n"
     assert pending_rows(text) == {"linearity"}

@@ -77,10 +77,10 @@ def test_latch_en_alone_may_be_unconstrained():
 
 def test_layout_figures():
     assert flow.core_area(REPORT) == pytest.approx(16000.3)
-    assert flow.placed_cells(REPORT) == {"sky130_fd_sc_hd__dfrtp_1": 45, "sky130_fd_sc_hd__decap_12": 24,
+    assert logic_rail.placed_cells(REPORT) == {"sky130_fd_sc_hd__dfrtp_1": 45, "sky130_fd_sc_hd__decap_12": 24,
                                          "sky130_fd_sc_hd__tapvpwrvgnd_1": 216}
     with pytest.raises(ValueError):
-        flow.placed_cells("placed dfrtp_1 45\n")
+        logic_rail.placed_cells("placed dfrtp_1 45\n")
     with pytest.raises(ValueError):
         flow.core_area("core_area_um2 = \n")
 
@@ -92,7 +92,7 @@ def test_seed_from_the_config():
 
 
 def test_rail_split():
-    logic, physical = logic_rail.split(flow.placed_cells(REPORT) | {"sky130_fd_sc_hd__diode_2": 3})
+    logic, physical = logic_rail.split(logic_rail.placed_cells(REPORT) | {"sky130_fd_sc_hd__diode_2": 3})
     assert logic == {"sky130_fd_sc_hd__dfrtp_1": 45}
     assert physical == {"sky130_fd_sc_hd__decap_12": 24, "sky130_fd_sc_hd__tapvpwrvgnd_1": 216}
     with pytest.raises(ValueError):

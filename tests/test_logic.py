@@ -1,12 +1,13 @@
 import pathlib
 import re
+import shutil
 import subprocess
 
 import pytest
 
 from majra import sar
 from majra.conversion_run import coefficient_hex
-from majra.logic_bench import MODEL_CASE, compile_command, failed_checks, run_command, unknown_outputs
+from majra.logic_bench import MODEL_CASE, RESET_TEST, compile_command, failed_checks, run_bench, run_command
 from majra.weights import MID, WEIGHTS, design_coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -115,16 +116,33 @@ def test_cosim_smoke():
     assert recorded_decisions == "".join(map(str, decisions))
 
 
-def test_reset_bench_counts_unknown_outputs():
-    assert unknown_outputs("PASS\n") == 0
-    report = "UNKNOWN output at 1.0 ns: dac x\nUNKNOWN output at 2.0 ns: dac x\nFAIL: 2 failed checks\n"
-    assert unknown_outputs(report) == 2
+def test_reset_bench_counts_every_failed_check():
+    assert failed_checks("PASS\n") == 0
+    report = ("FAIL at 6.0 ns: reset without a clock: an output is unknown\n"
+              "UNKNOWN output at 7.0 ns: dac x\n"
+              "FAIL at 1006.0 ns: reset with the clock running: outputs not at their reset values\n"
+              "FAIL at 1700.0 ns: first release: tracking began 750.0 ns after the first edge past release\n"
+              "FAIL: 4 failed checks\n")
+    assert failed_checks(report) == 4
+
+
+def test_reset_bench_counts_a_late_wake(tmp_path):
+    for folder in ("rtl", "model", "tests/logic", "tests/cases"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    control = tmp_path / "rtl" / "majra_ctrl.sv"
+    text = control.read_text()
+    wake = "localparam logic [3:0] WAKE_LAST = 4'd3;"
+    assert text.count(wake) == 1
+    control.write_text(text.replace(wake, "localparam logic [3:0] WAKE_LAST = 4'd4;"))
+    output = run_bench(tmp_path, RESET_TEST)
+    assert "UNKNOWN output" not in output
+    assert failed_checks(output) >= 2
 
 
 @pytest.mark.parametrize("output", ["", "UNKNOWN output at 1.0 ns\n", "PASS\nUNKNOWN output at 3.0 ns\n"])
 def test_reset_bench_refuses_a_cut_report(output):
     with pytest.raises(RuntimeError):
-        unknown_outputs(output)
+        failed_checks(output)
 
 
 def test_model_bench_counts_failed_checks():
@@ -151,7 +169,7 @@ def test_model_bench_refuses_a_cut_or_timed_out_report(output):
 
 def test_reset_test_refuses_a_timeout():
     with pytest.raises(RuntimeError):
-        unknown_outputs("FAIL at 20000.0 ns: timeout\nFAIL: 1 failed checks\n")
+        failed_checks("FAIL at 20000.0 ns: timeout\nFAIL: 1 failed checks\n")
 
 
 def test_model_case_is_the_five_percent_pattern():
