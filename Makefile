@@ -40,6 +40,7 @@ pytest: venv cosim
 # the drawn array's own configuration first, which stops here unless it passes or is open
 signoff: venv cosim layout
 	signoff run signoff/cdac_array.toml
+	python3 -m majra.provenance build/signoff/majra.source.txt
 	signoff run signoff/majra.toml
 
 # one side's DAC array, drawn by klayout.db

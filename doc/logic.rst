@@ -237,8 +237,8 @@ Plusarg        Meaning
 The value is the design coefficient set. ngspice reads ``name=value`` inside
 ``sim_args`` as a parameter expression, so the plusargs use ``+`` as the
 separator. ``d_cosim`` finds ``ivlng.so`` and ``ivlng.vpi`` in ngspice's library
-directory (``/usr/local/lib/ngspice`` here), and the shim loads ``libvvp.so``
-from the same place. Icarus needs the wrapper's ``timescale``.
+directory (the ``lib/ngspice`` folder of ngspice's installation), and the shim
+loads ``libvvp.so`` from the same place. Icarus needs the wrapper's ``timescale``.
 
 Every bridge into the logic must have a single threshold (``in_low`` equal to
 ``in_high``). A band between the two reaches the logic as x, and Verilog counts

@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .linearity import endpoint_deviation
+from .provenance import STATE, note
 
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
@@ -16,6 +17,7 @@ RELEASE = 3e-6
 SAMPLED_AFTER = 1e-6
 SHOWN_NS = 300
 FIGURE = (6.0, 3.4)
+SIGNOFF_STATE = "build/signoff/majra.source.txt"
 
 
 def printed(text):
@@ -38,7 +40,15 @@ def deviations(log):
     return inputs, endpoint_deviation(inputs, codes)
 
 
-def deviation_plot(run, target):
+def save(figure, target, text):
+    """Write the picture with the run that made it, as a footnote and in the PNG's description."""
+    figure.text(0.01, 0.005, text, fontsize=5, color="grey", va="bottom", wrap=True)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(target, dpi=100, metadata={"Description": text, "Software": None})
+    plt.close(figure)
+
+
+def deviation_plot(run, target, text):
     figure, axes = plt.subplots(figsize=FIGURE)
     for corner in CORNERS:
         inputs, deviation = deviations(run / "spec" / "convert" / corner / "command.log")
@@ -48,8 +58,7 @@ def deviation_plot(run, target):
     axes.set_ylabel("deviation from end-point line (LSB)")
     axes.set_title("Calibrated transfer at the eight test inputs, transistors")
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
+    save(figure, target, text)
 
 
 def bias_after_release(path):
@@ -65,7 +74,7 @@ def bias_after_release(path):
     return time[after] - RELEASE, current[after] / final
 
 
-def wake_plot(run, target):
+def wake_plot(run, target, text):
     figure, axes = plt.subplots(figsize=FIGURE)
     for corner in CORNERS:
         time, share = bias_after_release(run / "spec" / "bias" / corner / "bias_current.txt")
@@ -79,11 +88,10 @@ def wake_plot(run, target):
     axes.set_ylabel("bias current error (% of final)")
     axes.set_title(f"Bias start-up after power-down, transistors; sampling at {SAMPLED_AFTER * 1e9:.0f} ns", fontsize=10)
     axes.legend(loc="upper right")
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
+    save(figure, target, text)
 
 
-def histogram_plot(folder, target):
+def histogram_plot(folder, target, text):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     for corner in CORNERS:
         data = np.loadtxt(folder / corner / "spec" / "histogram" / corner / "linearity.txt")
@@ -97,8 +105,7 @@ def histogram_plot(folder, target):
     lower.set_xlabel("code")
     upper.set_title("Model, calibrated: code density of a slow ramp")
     lower.legend(loc="upper right", ncol=3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
+    save(figure, target, text)
 
 
 def main():
@@ -106,10 +113,13 @@ def main():
         raise ValueError("usage: python3 -m majra.curves signoff RUN_FOLDER DOC_FOLDER | histogram RUNS_FOLDER PNG")
     if sys.argv[1] == "signoff":
         run, folder = Path(sys.argv[2]), Path(sys.argv[3])
-        deviation_plot(run, folder / "deviation.png")
-        wake_plot(run, folder / "wake.png")
+        text = note(SIGNOFF_STATE, "majra/curves.py (make curves)", run)
+        deviation_plot(run, folder / "deviation.png", text)
+        wake_plot(run, folder / "wake.png", text)
     else:
-        histogram_plot(Path(sys.argv[2]), Path(sys.argv[3]))
+        folder = Path(sys.argv[2])
+        text = note(folder / "tt" / "spec" / "histogram" / "tt" / STATE, "majra/curves.py (make histogram)", folder)
+        histogram_plot(folder, Path(sys.argv[3]), text)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,8 @@ SOURCES = {
     "logic": "RTL",
     "flow": "routed logic",
 }
+# rows whose figure compares two sources
+ROW_SOURCES = {"agreement": "model against transistors, array extracted"}
 
 
 def rows(configuration):
@@ -78,7 +80,8 @@ def table(configuration, values_path, run_name):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {row.get('about', '')}", f"     - {limit(row)}", f"     - {row.get('unit', '')}"]
         lines += [f"     - {cell(row, taken, corner)}" for corner in CORNERS]
-        lines.append(f"     - {SOURCES.get(bench, 'not measured' if not taken else bench)}")
+        source = ROW_SOURCES.get(row["name"]) or SOURCES.get(bench, "not measured" if not taken else bench)
+        lines.append(f"     - {source}")
     return "\n".join(lines) + "\n"
 
 

@@ -7,6 +7,7 @@ import numpy as np
 from . import model_run, spice
 from .histogram import CODES, figures, linearity, ramp
 from .model import corner_blocks, write_seconds
+from .provenance import STATE, source_state
 from .weights import WEIGHTS, design_coefficients
 
 HITS = 32
@@ -17,6 +18,7 @@ RAMP_SEED = 4
 
 def main():
     folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
+    (folder / STATE).write_text(source_state(root) + "\n")
     blocks, vref = corner_blocks(folder, root)
     image, compiling = model_run.compile_model(root, folder)
     seconds = blocks.seconds | {"compile": compiling}

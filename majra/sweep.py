@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import model_run, spice
 from .model import corner_blocks, evaluate, write_seconds
-from .sweep_table import STATE, source_state
+from .provenance import STATE, source_state
 
 
 def main():

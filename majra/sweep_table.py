@@ -1,14 +1,12 @@
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .model_run import SWEEP_PERCENTS
+from .provenance import STATE
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-SOURCES = ["cells", "layout", "majra", "model", "rtl", "benches", "signoff"]
-STATE = "source.txt"
 
 
 class Unreadable(ValueError):
@@ -36,26 +34,6 @@ def read_log(text):
             raise Unreadable(f"the figures at d = {percent}% are not finite")
         rows.append((percent, values[0], values[1], int(values[2])))
     return rows, {name: found.get(name) for name in ("offset_mv", "noise_mv", "c_total_ff")}
-
-
-def source_state(root):
-    """The commit of the project's sources and the files that differ from it."""
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        return done.stdout if done.returncode == 0 else None
-
-    commit = git("rev-parse", "--short", "HEAD")
-    if not commit:
-        return "no commit that git could name"
-    lines = (git("status", "--porcelain", "--", *SOURCES) or "").splitlines()
-    untracked = sorted(line[3:] for line in lines if line.startswith("??"))
-    changed = sorted(line[3:] for line in lines if line.strip() and not line.startswith("??"))
-    state = f"commit {commit.strip()}"
-    if changed:
-        state += ", with " + ", ".join(changed) + " changed from it"
-    if untracked:
-        state += ", with " + ", ".join(untracked) + " not committed"
-    return state
 
 
 def provenance(log):

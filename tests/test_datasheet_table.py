@@ -46,3 +46,13 @@ def test_an_empty_or_garbled_record_fails(tmp_path, records):
     write(tmp_path, records)
     with pytest.raises(ValueError):
         values(tmp_path / "values.csv")
+
+
+def test_agreement_names_both_sources(tmp_path):
+    (tmp_path / "majra.toml").write_text('[[spec]]\nname = "agreement"\nfigure = "convert.agreement_lsb"\nmax = 1.0\n\n'
+                                         '[[spec]]\nname = "linearity"\nfigure = "convert.inl_lsb"\nmax = 1.5\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nagreement,tt,0,LSB,layout\nlinearity,tt,0.7,LSB,layout\n")
+    lines = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X").splitlines()
+    agreement, linearity = lines.index("   * - agreement"), lines.index("   * - linearity")
+    assert lines[agreement + 7] == "     - model against transistors, array extracted"
+    assert lines[linearity + 7] == "     - transistors, array extracted"

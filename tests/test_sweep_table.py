@@ -2,7 +2,8 @@ import pytest
 
 import subprocess
 
-from majra.sweep_table import STATE, Unreadable, plot, provenance, read_log, source_state, table
+from majra.provenance import STATE, source_state
+from majra.sweep_table import Unreadable, plot, provenance, read_log, table
 
 LOG = "".join(f"enob_d{percent} = {9.6 - 0.01 * percent:g}\nenob_uncal_d{percent} = {9.6 - 0.9 * percent:g}\nsweeps_d{percent} = 3\n"
               for percent in range(6))
