@@ -3,9 +3,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-FIGURES = re.compile(r"(?P<bench>[\w-]+) (?P<corner>[\w-]+): (?P<figures>.+)")
+CONDITIONS = r"(?: [\w.=+-]+)*"
+FIGURES = re.compile(rf"(?P<bench>[\w-]+) (?P<corner>[\w-]+)(?P<conditions>{CONDITIONS}): (?P<figures>.+)")
 ROW = re.compile(r"row (?P<name>[\w-]+), (?P<status>[^:]+): (?P<rest>.*)")
-JUDGED = re.compile(r"(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>at (?:most|least) [^)]+)\) at (?P<corner>[\w-]+)")
+JUDGED = re.compile(rf"(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>at (?:most|least) [^)]+)\) at (?P<corner>[\w-]+){CONDITIONS}")
+TRAILER = re.compile(r"Not a sign-off\. .*")
 
 
 class Unreadable(ValueError):
@@ -23,9 +25,10 @@ class Row:
 
 
 def read_run(text):
+    """The rows of one bench's log at one corner. Every line must be a figure line, a row or the trailer."""
     lines = [line.strip() for line in text.strip().splitlines()]
     header = FIGURES.fullmatch(lines[0]) if lines else None
-    if not header:
+    if not header or ROW.fullmatch(lines[0]):
         raise Unreadable("no figure line in the log")
     bench, corner = header["bench"], header["corner"]
 
@@ -33,7 +36,10 @@ def read_run(text):
     for line in lines[1:]:
         found = ROW.fullmatch(line)
         if not found:
-            continue
+            other = FIGURES.fullmatch(line)
+            if other and (other["bench"], other["corner"]) == (bench, corner) or TRAILER.fullmatch(line):
+                continue
+            raise Unreadable(f"unreadable line: {line}")
         status = found["status"]
         if not status.startswith(("met", "missed")):
             rows.append(Row(bench, found["name"], corner, False, status, ""))
@@ -47,6 +53,19 @@ def read_run(text):
     if not rows:
         raise Unreadable(f"{bench} at {corner} printed no row")
     return rows
+
+
+def missing_rows(rows):
+    """Rows that a bench printed at some corners and not at another where it ran."""
+    printed = {}
+    for row in rows:
+        printed.setdefault(row.bench, {}).setdefault(row.corner, set()).add(row.name)
+    missing = []
+    for bench, corners in printed.items():
+        every = set().union(*corners.values())
+        missing += [f"{name} ({bench}) at {corner}: missing from its log" for corner, names in corners.items()
+                    for name in sorted(every - names)]
+    return missing
 
 
 def shown(row):
@@ -91,6 +110,7 @@ def main(paths, pending=frozenset()):
         print(table(rows))
     failures += [f"{row.name} ({row.bench}) at {row.corner}: {shown(row)}" for row in rows
                  if not row.met and row.value != "pending"]
+    failures += missing_rows(rows)
     for failure in failures:
         print(f"not met: {failure}", file=sys.stderr)
     return 1 if failures or not rows else 0

@@ -71,7 +71,9 @@ def test_all_met_passes_and_one_miss_fails(tmp_path):
 @pytest.mark.parametrize("text", ["", "SIGNOFF ERROR: there is no corner nokit\n",
                                   "bias tt: startup_ns=80\nNot a sign-off.\n",
                                   "bias tt: startup_ns=80\nrow startup, met on the schematic: 80 ns at tt\n",
-                                  "bias tt: startup_ns=80\nrow startup, met on the schematic: 80 ns (at most 600) at slow\n"])
+                                  "bias tt: startup_ns=80\nrow startup, met on the schematic: 80 ns (at most 600) at slow\n",
+                                  "bias tt: startup_ns=80\nrow startup, met on the schematic: 80 ns (at most 600) at tt\nstartup ok\n",
+                                  "bias tt: startup_ns=80\nWARNING: ngspice\nrow startup, met on the schematic: 80 ns (at most 600) at tt\n"])
 def test_garbled_logs_are_refused(text):
     with pytest.raises(Unreadable):
         read_run(text)
@@ -98,3 +100,26 @@ def test_a_row_not_built_yet_is_shown_pending_and_does_not_fail(tmp_path, capsys
 def test_pending_rows_are_read_from_the_converter_keys_only():
     text = "majra:spec:linearity   the model is not built\ncdac_array:spec:units  x\nmodel  not built\n"
     assert pending_rows(text) == {"linearity"}
+
+
+SPLIT = """wake ff_105c_vdda1v89_vddd1v71: pd_current_ua=0.9
+wake ff_105c_vdda1v89_vddd1v71 vddd=1.71: pd_current_ua=0.9
+row wake, met on the schematic: 0.1 LSB (at most 1) at ff_105c_vdda1v89_vddd1v71
+row powerdown_split, met on the schematic: 0.9 uA (at most 2) at ff_105c_vdda1v89_vddd1v71 vddd=1.71
+Not a sign-off. Schematic of bias; runs in build/crossings/x
+"""
+
+
+def test_a_row_at_changed_conditions_is_read():
+    wake, split = read_run(SPLIT)
+    assert (split.name, split.corner, split.met, split.limit) == ("powerdown_split", "ff_105c_vdda1v89_vddd1v71", True, "at most 2 uA")
+
+
+def test_a_row_missing_from_one_corner_fails(tmp_path, capsys):
+    cold, hot = tmp_path / "cold.log", tmp_path / "hot.log"
+    cold.write_text(BIAS_COLD)
+    hot.write_text("\n".join(line for line in BIAS_HOT.splitlines() if not line.startswith("row stability")) + "\n")
+    assert main([str(cold), str(hot)]) == 1
+    assert "stability (bias) at ff_105c_1v71: missing from its log" in capsys.readouterr().err
+    hot.write_text(BIAS_HOT.replace("950.2 ns (at most 600)", "95.2 ns (at most 600)").replace("missed", "met"))
+    assert main([str(cold), str(hot)]) == 0
