@@ -1,6 +1,6 @@
 majra front end: bootstrap and cal switches, dac array and drivers, both sides
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bootstrap_switch.spice
 .include ../cells/cal_switch.spice
 .include ../cells/cdac_array.spice
@@ -20,15 +20,22 @@ rcmn vcm_source vcmn 100
 * inputs
 * tracks 1 to 3 step each side from its last sample to 0, 1.8 and 0.9 V (p) and 1.8, 0 and 0.2 V (n).
 * between tracks 1 and 2 each input swings to the other rail while its top plate sits outside the supplies.
-vsp srcp 0 pwl(0 0.9 420n 0.9 425n 0 1000n 0 1005n 1.8 2400n 1.8 2405n 0 2550n 0 2555n 1.8 3000n 1.8 3005n 0.9)
-vsn srcn 0 pwl(0 0.9 420n 0.9 425n 1.8 1000n 1.8 1005n 0 2400n 0 2405n 1.8 2550n 1.8 2555n 0 3000n 0 3005n 0.2)
+* track 5 returns both sides to VCM at the mid code. Tracks 6 and 7 take each side 0.99 V from VCM, a tenth
+* beyond full scale, in both polarities, and each input swings to the other extreme while the first trial
+* is held.
+vsp srcp 0 pwl(0 0.9 420n 0.9 425n 0 1000n 0 1005n 1.8 2400n 1.8 2405n 0 2550n 0 2555n 1.8 3000n 1.8 3005n 0.9
++ 5500n 0.9 5505n -0.09 6100n -0.09 6105n 1.89 7100n 1.89 7105n -0.09)
+vsn srcn 0 pwl(0 0.9 420n 0.9 425n 1.8 1000n 1.8 1005n 0 2400n 0 2405n 1.8 2550n 1.8 2555n 0 3000n 0 3005n 0.2
++ 5000n 0.2 5005n 0.9 5500n 0.9 5505n 1.89 6100n 1.89 6105n -0.09 7100n -0.09 7105n 1.89)
 rsp srcp vinp 100
 rsn srcn vinn 100
 
 * logic edges into kit cells
-* sample is high for a settling track, three 375 ns tracks and one for the charge measurement
+* sample is high for a settling track, three 375 ns tracks, one for the charge measurement, one back to VCM
+* and two over range
 vsample sample_source 0 pwl(0 {vdd} 400n {vdd} 401n 0 525n 0 526n {vdd} 900n {vdd} 901n 0
-+ 2600n 0 2601n {vdd} 2975n {vdd} 2976n 0 3100n 0 3101n {vdd} 3475n {vdd} 3476n 0 4600n 0 4601n {vdd} 4975n {vdd} 4976n 0)
++ 2600n 0 2601n {vdd} 2975n {vdd} 2976n 0 3100n 0 3101n {vdd} 3475n {vdd} 3476n 0 4600n 0 4601n {vdd} 4975n {vdd} 4976n 0
++ 5100n 0 5101n {vdd} 5475n {vdd} 5476n 0 5600n 0 5601n {vdd} 5975n {vdd} 5976n 0 6600n 0 6601n {vdd} 6975n {vdd} 6976n 0)
 vcal cal_source 0 pwl(0 0 4300n 0 4301n {vdd} 4500n {vdd} 4501n 0)
 rsample sample_source sample_in 50
 rcal cal_source cal_in 50
@@ -37,11 +44,13 @@ xcal_buf cal_in 0 0 vddd vddd cal_sample sky130_fd_sc_hd__buf_2
 
 * dac code
 * mid code (568 57 18 3 2), first trial at 962.5 ns, mid again at 2440 ns, msb off and on at 3537.5 and
-* 3787.5 ns, all off and back at 4037.5 and 4237.5 ns, all off at 4700 ns while tracking
+* 3787.5 ns, all off and back at 4037.5 and 4237.5 ns, all off at 4700 ns while tracking, mid code again at
+* 5150 ns while tracking, first trials at 6037.5 and 7037.5 ns and mid code at 6537.5 ns, before the next
+* track as the logic does it
 vmsb msb_source 0 pwl(0 {vdd} 3537n {vdd} 3538n 0 3787n 0 3788n {vdd} 4037n {vdd} 4038n 0 4237n 0 4238n {vdd}
-+ 4700n {vdd} 4701n 0)
++ 4700n {vdd} 4701n 0 5150n 0 5151n {vdd})
 vmid mid_source 0 pwl(0 {vdd} 962n {vdd} 963n 0 2440n 0 2441n {vdd} 4037n {vdd} 4038n 0 4237n 0 4238n {vdd}
-+ 4700n {vdd} 4701n 0)
++ 4700n {vdd} 4701n 0 5150n 0 5151n {vdd} 6037n {vdd} 6038n 0 6537n 0 6538n {vdd} 7037n {vdd} 7038n 0)
 vlow low_source 0 0
 rd1 msb_source d1 50
 rd5 mid_source d5 50
@@ -94,26 +103,47 @@ cgaten topn 0 15f
 
 .save v(srcp) v(srcn) v(vinp) v(vinn) v(topp) v(topn) v(botp1) v(vcmn) v(vcm_source) i(vsp)
 
+* terminals of the switches' 1.8 V devices, for the stress figure
+.save v(vdda) v(sample) v(cal_sample) v(vcmp)
+.save v(xswp.hold) v(xswp.series) v(xswp.gate) v(xswp.pulldown) v(xswp.boost_bottom) v(xswp.lift) v(xswp.guard)
++ v(xswp.starve) v(xswp.sink) v(xswp.slow) v(xswp.late) v(xswp.plate_low) v(xswp.clamp_mid) v(xswp.clamp)
+.save v(xswn.hold) v(xswn.series) v(xswn.gate) v(xswn.pulldown) v(xswn.boost_bottom) v(xswn.lift) v(xswn.guard)
++ v(xswn.starve) v(xswn.sink) v(xswn.slow) v(xswn.late) v(xswn.plate_low) v(xswn.clamp_mid) v(xswn.clamp)
+.save v(xcalp.hold) v(xcalp.gate) v(xcalp.pulldown) v(xcalp.boost_bottom) v(xcalp.lift) v(xcalp.source) v(xcalp.sink)
++ v(xcalp.plate_low)
+.save v(xcaln.hold) v(xcaln.gate) v(xcaln.pulldown) v(xcaln.boost_bottom) v(xcaln.lift) v(xcaln.source) v(xcaln.sink)
++ v(xcaln.plate_low)
+
 * tight step control
-* The switch turns off in about 0.2 ns. The default truncation error limit steps across that edge,
+* The switch turns off in under a nanosecond. The default truncation error limit steps across that edge,
 * and the sampling error then read between a quarter and twice its converged value.
 .options trtol=1
 
 .control
-tran 1n 5000n
+tran 1n 7500n
+
+* device stress
+* written before any let, so that the file holds the saved nodes alone. majra.stress reads it from the run
+* folder and prints device_stress_v, the largest gate-source, gate-drain, drain-source, bulk-source or
+* bulk-drain voltage of any 1.8 V device in the switches and drivers. Gate to bulk is printed apart as
+* device_gate_bulk_v and not judged, because the kit bounds its 1.8 V devices by Vds, Vgs and Vbs, a formed
+* channel keeps the bulk off the oxide, and every bootstrapped nmos carries VIN + VDDA there while tracking.
+write stress.raw
 
 * the intermediate measures go to /dev/null, so that only figures print as name = value
 let lsb = 3.6/1024
 
-* ron of the bootstrap switch 8 ns into each track, from the current in the 100 ohm source resistor
+* ron of the bootstrap switch 16 ns into each track, from the current in the 100 ohm source resistor
+* the switch ramps its gate over about 15 ns to protect the top-plate device, so ron is read near the end
+* of the ramp, while the current is still far above the solver's tolerance
 let ronp = (v(vinp)-v(topp))/((v(srcp)-v(vinp))/100)
 let ronn = (v(vinn)-v(topn))/((v(srcn)-v(vinn))/100)
-meas tran ronp1 find ronp at=534n > /dev/null
-meas tran ronn1 find ronn at=534n > /dev/null
-meas tran ronp2 find ronp at=2609n > /dev/null
-meas tran ronn2 find ronn at=2609n > /dev/null
-meas tran ronp3 find ronp at=3109n > /dev/null
-meas tran ronn3 find ronn at=3109n > /dev/null
+meas tran ronp1 find ronp at=542n > /dev/null
+meas tran ronn1 find ronn at=542n > /dev/null
+meas tran ronp2 find ronp at=2617n > /dev/null
+meas tran ronn2 find ronn at=2617n > /dev/null
+meas tran ronp3 find ronp at=3117n > /dev/null
+meas tran ronn3 find ronn at=3117n > /dev/null
 let ron12 = (ronp1+ronn1+abs(ronp1-ronn1))/2
 let ron34 = (ronp2+ronn2+abs(ronp2-ronn2))/2
 let ron56 = (ronp3+ronn3+abs(ronp3-ronn3))/2
