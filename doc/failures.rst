@@ -227,3 +227,81 @@ The offset bisection had little room left in the mismatch samples
    bisection spanned plus and minus 12 mV, so a sample of about 1.5 sigma would
    have stopped the bench. The span is now plus and minus 24 mV in nine trials,
    with the same resolution of 0.094 mV.
+
+The gate-off cascode saw 3.7 V
+   The cascode under the bootstrapped gate was a 1.8 V device, and its drain
+   carries VIN plus VDDA. At fast, with an input a tenth beyond full scale, it
+   held 3.7 V from bulk to drain while tracking and 2.6 V from drain to source
+   for about 60 ps each time SAMPLE fell, because its source was grounded before
+   the gate came down. The cal switch's cascode saw 2.7 V. Both cascodes are
+   thick-oxide devices now.
+
+The switch's delay chain kicked its own nodes past the rails
+   The delay that holds the middle clamp used a long PMOS switched by SAMPLE and
+   a long NMOS as its load. Their channel charge pushed the delay nodes 0.6 V
+   beyond the rails at each edge, which put up to 2.5 V across devices of the
+   chain. The long devices are now always on and only limit the current, and the
+   load is a grounded MOS capacitor.
+
+The boost capacitor was dragged below ground at turn-on
+   The bottom plate was let go as SAMPLE rose, and the gate's first charge,
+   drawn from the floating capacitor, pulled both plates down until the bottom
+   plate's junctions clamped it at -0.6 V. That put 2.5 V across the input
+   device. The bottom plate now stays grounded for about 2 ns, until the gate
+   has its first charge.
+
+The gate overran a lagging top plate
+   With 2 V between the held top plate and the new input, the gate reached VIN
+   plus VDDA in under a nanosecond while the top plate was still far below VIN,
+   and the device on the top plate saw 2.2 to 2.5 V from gate to source. The
+   gate now takes VDDA first and then rises with the bottom plate, which a weak
+   input device lifts to VIN over about 15 ns, so the top plate follows as a
+   source follower. The front-end bench reads ron 16 ns into each track, where
+   it had read it at 8 ns in the middle of the ramp (705 ohm at slow).
+
+Inputs below ground overstressed the switch's lift devices
+   The node that drives the boost PMOS follows VIN, and 0.09 V below ground put
+   1.98 V across the PMOS that lifts it to VDDA and from SAMPLE to the NMOS that
+   starts it. Both are thick-oxide now, the lift behind an always-on thick-oxide
+   guard that keeps a thin PMOS on VDDA.
+
+The turn-off drained the boost capacitor below ground
+   With a weak input device, the gate pulldown drained the floating capacitor
+   through the boost PMOS, whose gate followed the bottom plate, until the bottom
+   plate reached -0.6 V. The boost PMOS and the precharge device are
+   thick-oxide now, SAMPLE's complement rises over about 0.3 ns so that the lift
+   comes up while the gate falls, and the bottom plate stays above -0.35 V.
+
+The gate pulldown kicked the gate below ground at turn-on
+   xgate_low's channel charge reached the floating gate as SAMPLE rose, 64 mV
+   below ground, which put 1.955 V between the gate and an input at 1.89 V. It is
+   3 um wide now instead of 4.5 um, and the gate dips 50 mV.
+
+The DAC drivers saw up to 2.75 V
+   A bottom plate is kicked past the rails whenever its top plate moves, by up
+   to 0.9 V at a full-scale step into tracking, and the thin drivers, with their
+   gates at VDDD, saw up to 2.75 V. The drivers are thick-oxide devices now,
+   sized so that the MSB settles faster than before.
+
+A thick-oxide cal switch leaks into a top plate below ground
+   The cal switch's main device is thick-oxide now, because the top plate
+   reaches 2.0 V with its gate off. At ff and 105 C it leaks about 1.5 nA into a
+   top plate 0.11 V below ground, so the hold droop at fast rose from 0.045 to
+   0.091 LSB. The leakage follows its width over length, and ron the inverse,
+   so 8 um at l = 1 um is the narrowest that keeps ron below 2 kohm. A 4 um
+   device at l = 0.5 um, split in two fingers, leaked twice as much.
+
+The top plate's own switch device holds 2.0 V
+   At the first trial of an input a tenth beyond full scale the N top plate
+   reaches 2.0 V, and the thin device on it sees that from bulk and from its
+   grounded gate. A thick-oxide device of 40 um there, on the substrate, had
+   1.85 kohm at slow with 1.8 V in, and in its own p-well tied to the middle node
+   it reached 322 ohm but moved the sample by 4 mV (1.16 LSB) and raised the
+   hold droop to 0.5 LSB at fast. The device stays thin, and the device_stress
+   row is open at 2.00 V.
+
+ngspice did not expand $SIGNOFF_DIR
+   A control-section ``write $SIGNOFF_DIR/stress.raw`` stopped the front-end
+   bench with "no such variable", because ngspice reads $NAME there as its own
+   variable. The deck writes stress.raw into its working directory, which is the
+   run folder.
