@@ -262,8 +262,8 @@ The gate overran a lagging top plate
 Inputs below ground overstressed the switch's lift devices
    The node that drives the boost PMOS follows VIN, and 0.09 V below ground put
    1.98 V across the PMOS that lifts it to VDDA and from SAMPLE to the NMOS that
-   starts it. Both are thick-oxide now, the lift behind an always-on thick-oxide
-   guard that keeps a thin PMOS on VDDA.
+   starts it. The NMOS is thick-oxide now, and the thin PMOS reaches the node
+   through an always-on thick-oxide PMOS that keeps its drain above ground.
 
 The turn-off drained the boost capacitor below ground
    With a weak input device, the gate pulldown drained the floating capacitor
@@ -288,8 +288,8 @@ A thick-oxide cal switch leaks into a top plate below ground
    reaches 2.0 V with its gate off. At ff and 105 C it leaks about 1.5 nA into a
    top plate 0.11 V below ground, so the hold droop at fast rose from 0.045 to
    0.091 LSB. The leakage follows its width over length, and ron the inverse,
-   so 8 um at l = 1 um is the narrowest that keeps ron below 2 kohm. A 4 um
-   device at l = 0.5 um, split in two fingers, leaked twice as much.
+   so it is 8 um at l = 1 um, 1.65 kohm at fast. A 4 um device at l = 0.5 um,
+   split in two fingers, leaked more than twice as much for the same ron.
 
 The top plate's own switch device holds 2.0 V
    At the first trial of an input a tenth beyond full scale the N top plate
