@@ -11,6 +11,7 @@ majra power-up of the logic's rail
 .param peak = 4m
 
 .include ../cells/majra_core.spice
+.include ../cells/power_gating.spice
 
 * VDDD through a bond wire
 vsupply supply 0 {vdd}

@@ -24,6 +24,7 @@ majra wake from power-down
 .param window_end = {sleep + 3.5u}
 
 .include ../cells/majra_core.spice
+.include ../cells/power_gating.spice
 .include logic_harness.spice
 .model logic d_cosim simulation="ivlng" delay=0.35n
 + sim_args=["$ROOT/build/majra_cosim.vvp" "+coef+7033f023613f0b4065039020013009006003"]
