@@ -2,6 +2,7 @@ IVERILOG ?= iverilog
 VENV = build/venv
 
 LOGIC_RTL = rtl/majra_ctrl.sv rtl/majra_sum.sv rtl/majra_logic.sv
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # the benches' scripts run on the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -20,16 +21,25 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# logic in ngspice through d_cosim
-cosim: build/majra_cosim.vvp
+# logic in ngspice through d_cosim, alone and with its always-on cells
+cosim: build/majra_cosim.vvp build/majra_cosim_aon.vvp
 
 build/majra_cosim.vvp: rtl/majra_cosim.sv $(LOGIC_RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -s majra_cosim -o $@ rtl/majra_cosim.sv $(LOGIC_RTL)
 
-# the convert bench at typical
+# the always-on cells from the kit's functional models, with the unit delay defined empty
+build/majra_cosim_aon.vvp: rtl/majra_cosim_aon.sv rtl/majra_digital.sv rtl/majra_aon.sv $(LOGIC_RTL)
+	mkdir -p build
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s majra_cosim_aon -o $@ rtl/majra_cosim_aon.sv rtl/majra_digital.sv \
+	  rtl/majra_aon.sv $(LOGIC_RTL) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# the convert bench at typical, with its progress shown from its command log as it runs
+SIM_LOG = build/sim/spec/convert/tt/command.log
+
 sim: venv cosim layout
-	signoff sim signoff/majra.toml convert --corner tt --samples 0
+	rm -rf build/sim
+	python3 -m majra.progress $(SIM_LOG) signoff sim signoff/majra.toml convert --corner tt --samples 0 --out build/sim
 
 # unit tests, then the whole sign-off; its last line is the verdict
 test: pytest signoff

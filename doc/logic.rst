@@ -152,9 +152,11 @@ The gated logic runs from VDDL, which the header ``cells/logic_switch.spice``
 connects to VDDD. The header is an hvt PMOS 480 um wide, whose gate is pulled up
 at once when PD rises and pulled down over 30 to 45 ns when PD falls, so the
 logic's rail charges with an inrush near 5 mA. The always-on cells run from
-VDDD and are placed in ``cells/majra_core.spice`` as two subcircuits,
+VDDD and are placed in ``cells/power_gating.spice`` as two subcircuits,
 ``power_gating`` (the header, the synchroniser and the isolation towards the
 analog part) and ``output_isolation`` (the isolation at the macro's pins).
+``majra_core`` instantiates ``power_gating``, so every deck that includes the
+core includes one of the two files that define it (see Cosimulation).
 
 ========================= =========================== ================================================================
 Instance                  Kit cell                    Function
@@ -215,9 +217,39 @@ Input   Signal       Output  Signal
 \                    9:0     code[9:0]
 ======= ============ ======= ============
 
-In the decks the logic's ``rst_n`` comes through a bridge from RELEASED, the
+In the wake deck the logic's ``rst_n`` comes through a bridge from RELEASED, the
 output of the synchroniser simulated as transistors, and the outputs reach the
 analog part through the isolation cells.
+
+The convert and model benches run the always-on cells in Icarus instead, because
+their transistors more than doubled the cost of a conversion. ngspice runs only
+one Icarus image a process (a second ``d_cosim`` instance stops with "This VVP
+simulation has already run and can not be reused"), so ``majra_cosim_aon``
+wraps ``majra_digital``, the gated logic with ``majra_aon`` around it from the
+kit's functional models, and its release reaches the gated logic 0.35 ns after
+the clock edge, as the transistor synchroniser's does. The decks include
+``benches/power_gating_cosim.spice`` in place of ``cells/power_gating.spice``.
+Its ``power_gating`` keeps the header as transistors and gives each isolated
+output the isolation cell's delay and edge from the kit's tt Liberty through a
+pair of bridges, so the kit buffers and inverters that drive the analog blocks
+still see real edges. The wake and power-up decks, where power-down, wake and
+power-up are judged, keep the always-on cells as transistors.
+
+======= ============ ======= ============
+Input   Signal       Output  Signal
+======= ============ ======= ============
+17      clk          27      released
+16      rst_n        26      sample
+15      pd           25      cal_sample
+14      start        24      latch_en
+13      cal          23:12   dac[11:0]
+12      comp         11      busy
+11:0    cal_level    10      valid
+\                    9:0     code[9:0]
+======= ============ ======= ============
+
+These are the ports of ``majra_cosim_aon``, whose outputs have passed the
+isolation, and it takes the same plusargs as ``majra_cosim``.
 
 ============== ===========================================================================
 Plusarg        Meaning

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import spice, weight_run
+from .progress import say
 from .stimulus import deck_start
 from .weights import UNITS, WEIGHTS
 
@@ -48,7 +49,7 @@ def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
     """Simulate the blocks in folder and return the model's figures at their corner.
 
     header and netlist are the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, kit a file of the kit's
-    cells that majra_core uses, core the path of cells/majra_core.spice. vdd, vref and vcm are in volts
+    cells that majra_core uses, core the paths of the core's files (stimulus.core_files). vdd, vref and vcm are in volts
     and temp in degrees Celsius.
 
     The weight deck gives each decision's differential step (volts, MSB first), one MIM unit's
@@ -63,9 +64,11 @@ def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
     found = spice.values(output, weight_run.names())
     steps = weight_run.steps(found)
     offset = weight_run.offset(found["offset_low"], found["offset_high"])
+    say("blocks", f"weight deck in {weight_seconds:.1f} CPU s, offset {offset * 1e3:+.3f} mV")
 
     output, noise_seconds = spice.run(noise_deck(header, netlist, kit), folder, "noise")
     noise = spice.values(output, ["noise_v"])["noise_v"]
+    say("blocks", f"noise deck in {noise_seconds:.1f} CPU s, {noise * 1e3:.3f} mV rms")
     return figures(steps, found["c_unit"], offset, noise, vref, temp, {"weights": weight_seconds, "noise": noise_seconds})
 
 

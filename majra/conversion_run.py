@@ -1,11 +1,12 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
 from .stimulus import deck_start, pwl, timestep_grid
 
-COSIM = "build/majra_cosim.vvp"
-HARNESS = "benches/logic_harness.spice"
+COSIM = "build/majra_cosim_aon.vvp"
+HARNESS = "benches/logic_aon_harness.spice"
 PERIOD = 125e-9
 CONVERSION = 16 * PERIOD
 RESET_RELEASE = 60e-9
@@ -32,9 +33,9 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
     stop = starts[-1] + CONVERSION + 2 * PERIOD
     positive = pwl([(start + INPUT_DELAY, vcm + volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm + inputs[0] / 2)
     negative = pwl([(start + INPUT_DELAY, vcm - volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm - inputs[0] / 2)
-    lines = deck_start("majra conversions", header, netlist, kit, core, root / HARNESS) + [
-             '.model logic d_cosim simulation="ivlng" delay=0.35n',
-             f'+ sim_args=["majra_cosim.vvp" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]',
+    lines = deck_start("majra conversions", header, netlist, kit, *core, root / HARNESS) + [
+             '.model logic_aon d_cosim simulation="ivlng" delay=0.35n',
+             f'+ sim_args=["{Path(COSIM).name}" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]',
              f"vinp inp_source 0 pwl({positive})", "rinp inp_source inp 100",
              f"vinn inn_source 0 pwl({negative})", "rinn inn_source inn 100",
              f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clock_source clk 50",

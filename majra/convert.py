@@ -8,12 +8,13 @@ from . import conversion_run, model_run, spice
 from .blocks import measure
 from .linearity import worst_deviation
 from .placement import below_trial, place, targets
+from .progress import RecordWatch, say
 from .sar import code, decide, raw_code
+from .stimulus import core_files
 from .weights import UNITS, WEIGHTS, design_coefficients
 
 KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
-       "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__nor2b_1", "sky130_fd_sc_hd__dfrtp_1",
-       "sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_inputiso1n_1"]
+       "sky130_fd_sc_hd__inv_1"]
 OVERRANGE = 1.1
 CALIBRATION_SEED = 1
 INPUTS_SEED = 3
@@ -83,7 +84,7 @@ def main():
     root = Path.cwd()
     kit = folder / "kit_cells.spice"
     kit.write_text(spice.kit_cells(KIT))
-    core = root / "cells" / "majra_core.spice"
+    core = core_files(root)
     seconds = {}
 
     # dac steps, offset, top-plate capacitance and noise
@@ -101,6 +102,7 @@ def main():
 
     calibration, coefficients = model_run.calibrate(image, folder, "calibration", parameters(CALIBRATION_SEED), design,
                                                     seconds)
+    say("search", f"{calibration.sweeps} sweeps on the model's record of {model_run.LEVELS} levels")
 
     inputs = bench_inputs(steps, offset, [coefficients, weight_coefficients])
     expected = decide(inputs, steps, offset)
@@ -108,14 +110,19 @@ def main():
     # the model on the zero and spread inputs
     model_codes, _ = model_run.checked_run(image, folder, "model_inputs", parameters(INPUTS_SEED),
                                            model_run.stimulus(inputs=inputs[:9]), coefficients, seconds)
+    say("model", "codes of the zero and the eight spread inputs " + " ".join(str(value) for value in model_codes))
 
     # conversions back to back
-    link = folder / "majra_cosim.vvp"
+    link = folder / Path(conversion_run.COSIM).name
     link.unlink(missing_ok=True)
     link.symlink_to(root / conversion_run.COSIM)
     (folder / "record.txt").unlink(missing_ok=True)
     deck, starts = conversion_run.deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
-    output, seconds["conversions"] = spice.run(deck, folder, "conversions")
+    say("conversions", f"{len(inputs)} back to back on transistors")
+    output, seconds["conversions"] = spice.run(deck, folder, "conversions",
+                                               RecordWatch(folder / "record.txt", len(inputs)))
+    say("conversions", f"done in {seconds['conversions']:.0f} CPU s, "
+                       f"{seconds['conversions'] / len(inputs):.1f} CPU s a conversion")
     timing = spice.values(output, conversion_run.names(len(inputs)))
     conversion_run.check_timing(timing, starts)
     codes, decisions = conversion_run.read_record((folder / "record.txt").read_text(), len(inputs))

@@ -10,6 +10,9 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.I | re.M)
 
 
+POLL_SECONDS = 5
+
+
 class SimulationFailed(RuntimeError):
     pass
 
@@ -27,20 +30,43 @@ def kit_cells(names, pdk_root=None):
     return "\n\n".join(found) + "\n"
 
 
-def run(deck, folder, name):
-    """Run one deck in batch mode and return its output and the CPU seconds it took."""
+def run(deck, folder, name, watch=None):
+    """Run one deck in batch mode and return its output and the CPU seconds it took.
+
+    watch, when given, is called every POLL_SECONDS while ngspice runs, and once after it, with
+    the CPU seconds that ngspice has used so far.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=POLL_SECONDS)
+            break
+        except subprocess.TimeoutExpired:
+            if watch:
+                watch(process_seconds(process.pid))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = done.stdout + done.stderr
+    output = stdout + stderr
     (folder / f"{name}.log").write_text(output)
-    line = FATAL.search(output)
-    if done.returncode or line:
-        raise SimulationFailed(f"{name}.sp failed in {folder}: {line[0].strip() if line else f'exit {done.returncode}'}")
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if watch:
+        watch(seconds)
+    line = FATAL.search(output)
+    if process.returncode or line:
+        raise SimulationFailed(f"{name}.sp failed in {folder}: {line[0].strip() if line else f'exit {process.returncode}'}")
     return output, seconds
+
+
+def process_seconds(pid):
+    """CPU seconds that a running process has used, or nan where /proc cannot tell."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return float("nan")
 
 
 def values(output, names):

@@ -1,4 +1,8 @@
+from pathlib import Path
+
 EDGE = 1e-9
+# the core with its always-on cells' logic in the deck's d_cosim, which the convert and model decks use
+CORE = ["cells/majra_core.spice", "benches/power_gating_cosim.spice"]
 
 # supplies, the reference through its bond wire, and VCM through its source resistance
 SUPPLIES = ["vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
@@ -37,3 +41,7 @@ def timestep_grid(edges, after=(0.2e-9, 2.4e-9), spacing=0.05e-9):
     times = sorted({round(edge + after[0] + index * spacing, 13) for edge in edges for index in range(count)})
     points = " ".join(f"{time:.10g} 0" for time in times)
     return [f"vgrid grid 0 pwl(0 0 {points})", "rgrid grid 0 1k"]
+
+
+def core_files(root):
+    return [Path(root) / name for name in CORE]

@@ -27,7 +27,7 @@ def slots():
 
 
 def deck(header, netlist, kit, core, vdd, vref, vcm):
-    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, core) + ["vpd pd 0 0"]
+    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, *core) + ["vpd pd 0 0"]
 
     # inputs, moved between the offset trials by alterparam
     lines += [".param offset_trial=0",
@@ -50,8 +50,6 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     # the conversions' deck, and both runs of a sample draw the same core.
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal latch",
               "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
-              # two clock edges let the always-on synchroniser release the isolation before any step
-              f"vrst rst_n 0 pwl({pwl([(5e-9, vdd)], 0)})", f"vclk clk 0 pwl({pwl([(20e-9, vdd), (30e-9, 0), (50e-9, vdd), (60e-9, 0)], 0)})",
               "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1", "",
               ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
 

@@ -8,7 +8,11 @@ module majra_digital #(
   // own capacitance holds it for microseconds after the header turns off,
   // far longer than the isolation takes to close
   parameter realtime RAIL_RISE = 50.0,
-  parameter realtime RAIL_FALL = 1.0
+  parameter realtime RAIL_FALL = 1.0,
+  // The kit's functional flops have no delay, so a release at a clock edge would race the
+  // gated logic's flops on the same edge. A delay like the flop's own clock to output
+  // keeps the transistor order, in which the logic first runs at the following edge.
+  parameter realtime RELEASE_DELAY = 0.0
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -29,6 +33,13 @@ module majra_digital #(
 );
 
   wire released;
+  wire logic_reset;
+
+  if (RELEASE_DELAY > 0.0) begin : delayed_release
+    assign #(RELEASE_DELAY) logic_reset = released;
+  end else begin : direct_release
+    assign logic_reset = released;
+  end
 
   // gated rail, on while pd is low
   wire powered;
@@ -47,7 +58,7 @@ module majra_digital #(
 
   majra_logic gated (
     .clk        (clk),
-    .rst_n      (released),
+    .rst_n      (logic_reset),
     .start      (start),
     .cal        (cal),
     .cal_level  (cal_level),
