@@ -62,7 +62,7 @@ def follow(log, command):
             finished = False
         if log.exists():
             lines = log.read_text(errors="replace").split("\n")
-            complete = lines if finished else lines[:-1]
+            complete = lines if finished and lines[-1] else lines[:-1]
             for text in complete[shown:]:
                 print(text, flush=True)
             shown = max(shown, len(complete))

@@ -70,9 +70,11 @@ module majra_cosim_aon (
     end
   end
 
-  always @(posedge valid)
+  // The record reads the gated logic itself, as in majra_cosim. Behind the zero-delay
+  // isolation models, valid can rise before the code has passed.
+  always @(posedge digital.logic_valid)
     if (record != 0) begin
-      $fdisplay(record, "%0.3f %0d %b", $realtime, code, decisions);
+      $fdisplay(record, "%0.3f %0d %b", $realtime, digital.logic_code, digital.logic_decisions);
       $fflush(record);
     end
 
