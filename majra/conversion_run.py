@@ -14,10 +14,12 @@ FIRST_TRACK = 6 * PERIOD
 INPUT_DELAY = 10e-9
 SETTLED_BEFORE_SAMPLE = 250e-9
 STEP = 2e-9
-# the clock's edge reaches the latch through two bridges, the logic and a kit buffer, and the
-# decision needs fine steps for 1.7 ns after the latch's own edge
-LATCH_WINDOW = (0.6e-9, 3.4e-9)
-DECIDING = 1.7e-9
+# Fine steps run from just before the latch's own edge to a margin past its decision, after each
+# rising clock edge. The clock reaches the latch through three bridges, the logic's image and a
+# kit buffer, whose delay alone moves with the corner. Every input lies half a unit or more from
+# each of its thresholds, so no decision is slow.
+LATCH_WINDOW = (1.15e-9, 2.6e-9)
+DECIDED_MARGIN = 0.3e-9
 
 
 def coefficient_hex(coefficients):
@@ -43,14 +45,19 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              f"vreset reset_source 0 pwl({pwl([(RESET_RELEASE, vdd)], 0)})", "rreset reset_source rst_n 50", "creset rst_n 0 10f",
              "vpd pd_source 0 0", "rpd pd_source pd 50", "cpd pd 0 10f",
              f"vstart start_source 0 {vdd}", "rstart start_source start 50", "cstart start 0 10f", "",
-             *timestep_grid([start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)], LATCH_WINDOW),
+             *timestep_grid(latch_edges(starts), LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
-             ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvddd) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
+             ".save v(sample) v(valid) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
+             ".control", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
         lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
                   f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
-    lines.append(f"meas tran latch_first when v(xcore.latch_a)={vdd / 2} rise=1")
+    # a decision is made once one latch node's inverter has crossed half the supply
+    lines.append("let decision = abs(v(xcore.xlatch.setp) - v(xcore.xlatch.setn))")
+    for index in range(len(latch_edges(starts))):
+        lines += [f"meas tran latch{index} when v(xcore.latch_a)={vdd / 2} rise={index + 1}",
+                  f"meas tran decided{index} when decision={vdd / 2} rise={index + 1}"]
     lines += [f"meas tran ivdda avg i(vvdda) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivref avg i(vvref) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivddd avg i(vvddd) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
@@ -58,12 +65,21 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
     return "\n".join(lines) + "\n", starts
 
 
+def latch_edges(starts):
+    """The rising clock edges that start the twelve decisions of each conversion."""
+    return [start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)]
+
+
 def names(count):
-    return ["ivdda", "ivref", "ivddd", "latch_first"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")]
+    decisions = 12 * count
+    return ["ivdda", "ivref", "ivddd"] + [f"sample_{edge}{index}" for index in range(count) for edge in ("rise", "fall")] \
+        + [f"{event}{index}" for index in range(decisions) for event in ("latch", "decided")]
 
 
 def check_timing(found, starts):
-    """Each input must change while its conversion tracks, and settle well before the sample."""
+    """Each input must change while its conversion tracks, and settle well before the sample. Each
+    latch edge and its decision must lie in the fine steps, the decision a margin before their end.
+    Returns the earliest latch edge and the latest decision after their clock edges, in seconds."""
     for index, start in enumerate(starts):
         rise, fall = found[f"sample_rise{index}"], found[f"sample_fall{index}"]
         change = start + INPUT_DELAY
@@ -71,9 +87,18 @@ def check_timing(found, starts):
             raise ValueError(f"input {index} changes at {change:.4g} s, outside its tracking from {rise:.4g} to {fall:.4g} s")
         if abs(rise - start) > PERIOD / 4:
             raise ValueError(f"conversion {index} tracks from {rise:.4g} s, not near {start:.4g} s")
-    delay = found["latch_first"] - (starts[0] + 4 * PERIOD)
-    if not LATCH_WINDOW[0] < delay < LATCH_WINDOW[1] - DECIDING:
-        raise ValueError(f"the latch clock rises {delay * 1e9:.2f} ns after its clock edge, outside the fine-step window")
+    edges = np.array(latch_edges(starts))
+    latched = np.array([found[f"latch{index}"] for index in range(edges.size)]) - edges
+    decided = np.array([found[f"decided{index}"] for index in range(edges.size)]) - edges
+    if not (np.all(np.isfinite(latched)) and np.all(np.isfinite(decided))):
+        raise ValueError("a latch edge or a decision was not found")
+    early, late = np.argmin(latched), np.argmax(decided)
+    if latched[early] <= LATCH_WINDOW[0]:
+        raise ValueError(f"latch edge {early} rises {latched[early] * 1e9:.3f} ns after its clock edge, before the fine steps")
+    if np.any(decided <= latched) or decided[late] >= LATCH_WINDOW[1] - DECIDED_MARGIN:
+        raise ValueError(f"decision {late} is made {decided[late] * 1e9:.3f} ns after its clock edge, too close to the end "
+                         f"of the fine steps at {LATCH_WINDOW[1] * 1e9:.2f} ns")
+    return float(latched[early]), float(decided[late])
 
 
 def read_record(text, count):

@@ -124,7 +124,7 @@ def main():
     say("conversions", f"done in {seconds['conversions']:.0f} CPU s, "
                        f"{seconds['conversions'] / len(inputs):.1f} CPU s a conversion")
     timing = spice.values(output, conversion_run.names(len(inputs)))
-    conversion_run.check_timing(timing, starts)
+    latched, decided = conversion_run.check_timing(timing, starts)
     codes, decisions = conversion_run.read_record((folder / "record.txt").read_text(), len(inputs))
     if not np.array_equal(codes, code(raw_code(decisions, coefficients))):
         raise ValueError("the logic's codes differ from the sum of its own decisions")
@@ -135,7 +135,8 @@ def main():
     weight_codes = code(raw_code(decisions, weight_coefficients))
     found = figures(steps, offset, blocks.c_unit, vref, inputs, codes, weight_codes, model_codes, decisions, expected,
                     expected_codes, current)
-    found |= {"sweeps": calibration.sweeps, "vddd_current_ua": -timing["ivddd"] * 1e6}
+    found |= {"sweeps": calibration.sweeps, "vddd_current_ua": -timing["ivddd"] * 1e6, "latch_edge_ns": latched * 1e9,
+              "decided_ns": decided * 1e9}
     found |= {f"coefficient_{k + 1}": value for k, value in enumerate(coefficients)}
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
