@@ -10,8 +10,10 @@ AC_FREQUENCY = 1e5
 # offset: sampled, then decided twice with the top plates floating
 TRACK = (100e-9, 350e-9)
 LATCH_EDGES = (400e-9, 525e-9)
-DECIDED = 640e-9
-OFFSET_STOP = 660e-9
+# The second decision is held from about 527 ns, so each trial stops soon after it. The steps of a
+# trial up to there are the same for any stop, because the largest step stays the 2 ns asked for.
+DECIDED = 560e-9
+OFFSET_STOP = 570e-9
 OFFSET_SPAN = 24e-3
 TRIALS = 9
 
