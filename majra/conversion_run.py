@@ -48,8 +48,8 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              *timestep_grid(latch_edges(starts), LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
-             ".save v(sample) v(valid) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
-             ".control", f"tran {STEP:g} {stop:.6g}"]
+             ".save v(sample) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
+             ".control", "esave none", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
         lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
                   f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]

@@ -59,7 +59,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     stop = slots()[-1] + SLOT + 20e-9
     lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
               f"let c_unit = abs(imag(i(vunit))) / (2 * pi * {AC_FREQUENCY:g})",
-              "print c_unit", f"tran {STEP:g} {stop:.6g}"]
+              "print c_unit", "esave none", f"tran {STEP:g} {stop:.6g}"]
     for k, slot in enumerate(slots()):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
