@@ -43,7 +43,7 @@ def agreement(codes, model_codes):
     return float(np.max(np.abs((model_codes[SPREAD] - model_codes[0]) - (codes[SPREAD] - codes[0]))))
 
 
-def figures(steps, offset, c_unit, vref, inputs, codes, weight_codes, model_codes, decisions, expected, expected_codes,
+def figures(steps, offset, c_switched, vref, inputs, codes, weight_codes, model_codes, decisions, expected, expected_codes,
             current):
     """The bench's figures for the conversions of bench_inputs. codes are the logic's with the searched
     coefficients, weight_codes the same decisions summed with the coefficients of the simulated
@@ -56,13 +56,13 @@ def figures(steps, offset, c_unit, vref, inputs, codes, weight_codes, model_code
             or decisions.shape != (count, steps.size) or decisions.shape != expected.shape:
         raise ValueError(f"the figures need {count} inputs, each with its codes, expected code and decisions")
     swing = steps.sum() / 2
-    c_switched = UNITS * c_unit
     c_total = c_switched * vref / swing
     found = {
         "inl_lsb": worst_deviation(inputs[SPREAD], codes[SPREAD]),
         "inl_weights_lsb": worst_deviation(inputs[SPREAD], weight_codes[SPREAD]),
         "agreement_lsb": agreement(codes, model_codes),
         "current_ua": current * 1e6,
+        "c_switched_ff": c_switched * 1e15,
         "c_total_ff": c_total * 1e15,
         "c_parasitic_ff": (c_total - c_switched) * 1e15,
         "gain_error_pct": (vref / swing - 1) * 100,
@@ -133,7 +133,7 @@ def main():
     current = -(timing["ivdda"] + timing["ivref"])
     expected_codes = code(raw_code(expected, coefficients))
     weight_codes = code(raw_code(decisions, weight_coefficients))
-    found = figures(steps, offset, blocks.c_unit, vref, inputs, codes, weight_codes, model_codes, decisions, expected,
+    found = figures(steps, offset, blocks.c_switched, vref, inputs, codes, weight_codes, model_codes, decisions, expected,
                     expected_codes, current)
     found |= {"sweeps": calibration.sweeps, "vddd_current_ua": -timing["ivddd"] * 1e6, "latch_edge_ns": latched * 1e9,
               "decided_ns": decided * 1e9}

@@ -10,7 +10,7 @@ from .blocks import measure
 from .convert import KIT
 from .enob import enob
 from .stimulus import core_files
-from .weights import WEIGHTS, design_coefficients
+from .weights import UNITS, WEIGHTS, design_coefficients
 
 ERROR = 0.05
 CALIBRATION_SEED = 1
@@ -73,7 +73,8 @@ def main():
 
     found = {"enob": outcome.enob, "enob_uncal": outcome.enob_uncal, "sweeps": outcome.sweeps,
              "offset_mv": blocks.offset * 1e3, "noise_mv": blocks.noise * 1e3, "c_total_ff": outcome.c_total * 1e15}
-    found |= {f"weight_{k + 1}": weight / blocks.c_unit for k, weight in enumerate(outcome.weights)}
+    unit = blocks.c_switched / UNITS
+    found |= {f"weight_{k + 1}": weight / unit for k, weight in enumerate(outcome.weights)}
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

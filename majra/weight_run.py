@@ -5,7 +5,6 @@ from .weights import MID
 
 PERIOD = 125e-9
 STEP = 2e-9
-AC_FREQUENCY = 1e5
 
 # offset: sampled, then decided twice with the top plates floating
 TRACK = (100e-9, 350e-9)
@@ -52,14 +51,10 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     # the conversions' deck, and both runs of a sample draw the same core.
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal latch",
               "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
-              "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1", "",
-              ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
+              "", ".save v(xcore.topp) v(xcore.topn) v(comp)", ".control"]
 
-    # one unit as the array draws it, for the top plate's capacitance in farads
     stop = slots()[-1] + SLOT + 20e-9
-    lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-              f"let c_unit = abs(imag(i(vunit))) / (2 * pi * {AC_FREQUENCY:g})",
-              "print c_unit", "esave none", f"tran {STEP:g} {stop:.6g}"]
+    lines += ["esave none", f"tran {STEP:g} {stop:.6g}"]
     for k, slot in enumerate(slots()):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
@@ -78,7 +73,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
 
 
 def names():
-    return ["c_unit", "offset_low", "offset_high"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID))
+    return ["offset_low", "offset_high"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID))
                                                       for side in "pn" for label in ("low", "high")]
 
 

@@ -6,6 +6,7 @@ from majra.sar import code, decide, raw_code
 from majra.weights import WEIGHTS, design_coefficients
 
 C_UNIT = 9e-15
+C_SWITCHED = 1296 * C_UNIT
 C_TOTAL = 1312 * C_UNIT
 STEPS = 2 * 1.8 * np.array(WEIGHTS) * C_UNIT / C_TOTAL
 
@@ -22,7 +23,7 @@ def run_figures(inputs, codes, decisions, expected, current=0.0, expected_codes=
         expected_codes = code(raw_code(expected, coefficients_from_steps(STEPS)))
     weight_codes = codes if weight_codes is None else weight_codes
     model_codes = codes[:9] if model_codes is None else model_codes
-    return figures(STEPS, 0.0, C_UNIT, 1.8, inputs, codes, weight_codes, model_codes, decisions, expected, expected_codes,
+    return figures(STEPS, 0.0, C_SWITCHED, 1.8, inputs, codes, weight_codes, model_codes, decisions, expected, expected_codes,
                    current)
 
 
@@ -36,7 +37,7 @@ def test_ideal_converter_figures():
     found = run_figures(inputs, codes, decisions, decisions, 50e-6)
     assert 0.2 < found["inl_weights_lsb"] < 0.5 and found["inl_lsb"] == found["inl_weights_lsb"]
     assert found["agreement_lsb"] == 0
-    assert found["c_total_ff"] == pytest.approx(C_TOTAL * 1e15)
+    assert found["c_total_ff"] == pytest.approx(C_TOTAL * 1e15) and found["c_switched_ff"] == pytest.approx(C_SWITCHED * 1e15)
     assert found["c_parasitic_ff"] == pytest.approx(16 * C_UNIT * 1e15)
     assert found["gain_error_pct"] == pytest.approx((1312 / 1296 - 1) * 100)
     assert found["current_ua"] == pytest.approx(50)
@@ -73,7 +74,7 @@ def test_the_overrange_pair_counts_code_errors_in_either_direction():
 def test_figures_refuse_a_short_record():
     inputs, codes, decisions = ideal_run()
     with pytest.raises(ValueError):
-        figures(STEPS, 0.0, C_UNIT, 1.8, inputs[:9], codes[:9], codes[:9], codes[:9], decisions[:9], decisions[:9], codes[:9],
+        figures(STEPS, 0.0, C_SWITCHED, 1.8, inputs[:9], codes[:9], codes[:9], codes[:9], decisions[:9], decisions[:9], codes[:9],
                 0.0)
 
 

@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 
 from majra import model_run
-from majra.blocks import ZERO_CELSIUS, figures, noise_deck
+from majra.blocks import ZERO_CELSIUS, array_deck, figures, noise_deck
 from majra.sar import code, decide, raw_code
 from majra.weights import MID, UNITS, WEIGHTS, design_coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VREF = 1.8
 C_UNIT = 9e-15
+C_SWITCHED = 1296 * C_UNIT
 C_TOTAL = 1312 * C_UNIT
 UNIT_WEIGHTS = np.array(WEIGHTS, dtype=float) * C_UNIT
 STEPS = 2 * VREF * UNIT_WEIGHTS / C_TOTAL
@@ -29,22 +30,44 @@ def image(tmp_path_factory):
 # block figures
 
 def test_figures_recover_the_top_plate_and_the_weights():
-    found = figures(STEPS, C_UNIT, 1e-3, 2e-4, VREF, 27.0)
-    assert found.c_total == pytest.approx(C_TOTAL)
+    found = figures(STEPS, C_SWITCHED, 1e-3, 2e-4, VREF, 27.0)
+    assert found.c_total == pytest.approx(C_TOTAL) and found.c_switched == C_SWITCHED
     assert found.weights == pytest.approx(UNIT_WEIGHTS)
     assert found.offset == 1e-3 and found.noise == 2e-4
     assert found.temperature == pytest.approx(300.15)
 
 
 def test_doubled_steps_halve_the_top_plate():
-    assert figures(2 * STEPS, C_UNIT, 0.0, 2e-4, VREF, 27.0).c_total == pytest.approx(C_TOTAL / 2)
+    assert figures(2 * STEPS, C_SWITCHED, 0.0, 2e-4, VREF, 27.0).c_total == pytest.approx(C_TOTAL / 2)
 
 
-@pytest.mark.parametrize("steps, c_unit, noise", [(-STEPS, C_UNIT, 2e-4), (STEPS[:11], C_UNIT, 2e-4), (STEPS * np.nan, C_UNIT, 2e-4),
-                                                  (STEPS, 0.0, 2e-4), (STEPS, C_UNIT, 0.0), (STEPS, C_UNIT, np.nan)])
-def test_figures_refuse_garbled_measurements(steps, c_unit, noise):
+def test_the_top_plate_follows_the_switched_capacitance():
+    # 30 fF of wiring on the switched side scales the top plate with it, the weights too
+    wired = figures(STEPS, C_SWITCHED + 30e-15, 0.0, 2e-4, VREF, 27.0)
+    assert wired.c_total == pytest.approx(C_TOTAL * (C_SWITCHED + 30e-15) / C_SWITCHED)
+    assert wired.weights.sum() == pytest.approx(C_SWITCHED + 30e-15)
+
+
+@pytest.mark.parametrize("steps, c_switched, noise", [(-STEPS, C_SWITCHED, 2e-4), (STEPS[:11], C_SWITCHED, 2e-4),
+                                                      (STEPS * np.nan, C_SWITCHED, 2e-4), (STEPS, 0.0, 2e-4),
+                                                      (STEPS, -C_SWITCHED, 2e-4), (STEPS, np.nan, 2e-4),
+                                                      (STEPS, C_SWITCHED, 0.0), (STEPS, C_SWITCHED, np.nan)])
+def test_figures_refuse_garbled_measurements(steps, c_switched, noise):
     with pytest.raises(ValueError):
-        figures(steps, c_unit, 0.0, noise, VREF, 27.0)
+        figures(steps, c_switched, 0.0, noise, VREF, 27.0)
+
+
+def test_array_deck_probes_every_bottom_plate_of_the_cell_that_signoff_gives():
+    deck = array_deck("/run/header.spice", "/run/cells.spice")
+    lines = deck.split("\n")
+    assert lines[0].startswith("majra")
+    assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck and ".lib" not in deck
+    probe = next(line for line in lines if line.startswith("xprobe"))
+    assert probe.split() == ["xprobe", "top"] + [f"bottom{k}" for k in range(1, 13)] + ["0", "cdac_array"]
+    assert "vtop top 0 dc 0 ac 1" in lines
+    for k in range(1, 13):
+        assert f"vbottom{k} bottom{k} 0 dc 0" in lines and f"abs(imag(i(vbottom{k})))" in deck
+    assert "print c_switched" in deck
 
 
 def test_noise_deck_reads_the_corner_and_solves_with_sparse():
