@@ -227,3 +227,19 @@ The offset bisection had little room left in the mismatch samples
    bisection spanned plus and minus 12 mV, so a sample of about 1.5 sigma would
    have stopped the bench. The span is now plus and minus 24 mV in nine trials,
    with the same resolution of 0.094 mV.
+
+A second Icarus image would not run beside the logic's
+   The always-on cells were first given a ``d_cosim`` instance of their own in
+   ``power_gating``, next to the logic's. ngspice's Icarus shim loads one
+   ``libvvp`` a process, and the second instance stopped with "This VVP
+   simulation has already run and can not be reused". The convert and model
+   decks now run the gated logic and the always-on cells in one image,
+   ``majra_cosim_aon``, and their ``power_gating`` keeps only the header and the
+   isolation's delay.
+
+The conversion record ran one conversion behind
+   With the kit's zero-delay models, ``valid`` passed its isolation cell before
+   the code passed its own, and the record written at the rising edge of the
+   isolated ``valid`` held the previous conversion. The convert bench's check
+   that each code is the sum of its decisions failed on it. The record now
+   reads the gated logic's own outputs, as ``majra_cosim`` does.
