@@ -229,11 +229,14 @@ wraps ``majra_digital``, the gated logic with ``majra_aon`` around it from the
 kit's functional models, and its release reaches the gated logic 0.35 ns after
 the clock edge, as the transistor synchroniser's does. The decks include
 ``benches/power_gating_cosim.spice`` in place of ``cells/power_gating.spice``.
-Its ``power_gating`` keeps the header as transistors and gives each isolated
-output the isolation cell's delay and edge from the kit's tt Liberty through a
-pair of bridges, so the kit buffers and inverters that drive the analog blocks
-still see real edges. The wake and power-up decks, where power-down, wake and
-power-up are judged, keep the always-on cells as transistors.
+Its ``power_gating`` keeps the header as transistors and takes the isolated
+outputs as digital nets, which one bridge each turns into the isolation cell's
+output edge, so the kit buffers and inverters that drive the analog blocks still
+see real edges. The delays come from the kit's tt Liberty: the image's outputs
+follow the clock by 0.5 ns (a flop's clock to output and an isolation cell), and
+the weight deck's sources reach the core through bridges of 0.12 and 0.15 ns.
+The wake and power-up decks, where power-down, wake and power-up are judged,
+keep the always-on cells as transistors.
 
 ======= ============ ======= ============
 Input   Signal       Output  Signal

@@ -36,7 +36,8 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
     positive = pwl([(start + INPUT_DELAY, vcm + volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm + inputs[0] / 2)
     negative = pwl([(start + INPUT_DELAY, vcm - volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm - inputs[0] / 2)
     lines = deck_start("majra conversions", header, netlist, kit, *core, root / HARNESS) + [
-             '.model logic_aon d_cosim simulation="ivlng" delay=0.35n',
+             # a flop's clock to output and an isolation cell's delay at tt
+             '.model logic_aon d_cosim simulation="ivlng" delay=0.5n',
              f'+ sim_args=["{Path(COSIM).name}" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]',
              f"vinp inp_source 0 pwl({positive})", "rinp inp_source inp 100",
              f"vinn inn_source 0 pwl({negative})", "rinn inn_source inn 100",
@@ -48,11 +49,11 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
              *timestep_grid(latch_edges(starts), LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
-             ".save v(sample) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
+             ".save v(xcore.sample_i) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
              ".control", "esave none", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
-        lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
-                  f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
+        lines += [f"meas tran sample_rise{index} when v(xcore.sample_i)={vdd / 2} rise={index + 1}",
+                  f"meas tran sample_fall{index} when v(xcore.sample_i)={vdd / 2} fall={index + 1}"]
     # a decision is made once one latch node's inverter has crossed half the supply
     lines.append("let decision = abs(v(xcore.xlatch.setp) - v(xcore.xlatch.setn))")
     for index in range(len(latch_edges(starts))):

@@ -47,10 +47,15 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
 
     lines += timestep_grid(LATCH_EDGES)
 
+    # into the core's isolated digital inputs with the isolation cells' delay at tt
+    controls = ["sample", "cal", "latch"] + [f"d{k + 1}" for k in range(len(MID))]
+    lines += [".model into_isolation adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.12n fall_delay=0.15n",
+              f"acontrols [{' '.join(controls)}] [{' '.join(name + '_d' for name in controls)}] into_isolation"]
+
     # Mismatch is drawn in the order of the netlist's devices, so the core comes first, as in
     # the conversions' deck, and both runs of a sample draw the same core.
-    lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal latch",
-              "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
+    lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample_d cal_d latch_d",
+              "+ " + " ".join(f"d{k + 1}_d" for k in range(len(MID))) + " comp majra_core",
               "", ".save v(xcore.topp) v(xcore.topn) v(comp)", ".control"]
 
     stop = slots()[-1] + SLOT + 20e-9

@@ -62,3 +62,51 @@ def test_a_missing_edge_fails(name):
     del found[name]
     with pytest.raises(KeyError):
         check_timing(found, STARTS)
+
+
+def conversions_deck():
+    import numpy as np
+    from pathlib import Path
+    inputs = np.linspace(-1.5, 1.5, 12)
+    return conversion_run.deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice",
+                               [Path("/root/cells/majra_core.spice"), Path("/root/benches/power_gating_cosim.spice")],
+                               Path("/root"), 1.8, 1.8, 0.9, inputs, [448.75] + [1.0] * 11)
+
+
+def test_conversions_deck_runs_the_image_with_its_always_on_cells_and_measures_every_decision():
+    deck, starts = conversions_deck()
+    lines = deck.split("\n")
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes[-3:] == ['.include "/root/cells/majra_core.spice"', '.include "/root/benches/power_gating_cosim.spice"',
+                             f'.include "/root/{conversion_run.HARNESS}"']
+    assert '+ sim_args=["majra_cosim_aon.vvp" "+coef+703004004004004004004004004004004004" "+record+record.txt"]' in lines
+    assert sum(line.startswith("meas tran latch") for line in lines) == 144
+    assert sum(line.startswith("meas tran decided") for line in lines) == 144
+    assert lines.index("esave none") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert starts == track_starts(12)
+
+
+def test_fine_steps_cover_each_latch_window_and_nothing_else():
+    deck, starts = conversions_deck()
+    grid = next(line for line in deck.split("\n") if line.startswith("vgrid"))
+    times = [float(value) for value in grid.split("pwl(")[1].rstrip(")").split()[2::2]]
+    edges = latch_edges(starts)
+    assert len(times) == len(edges) * (round((LATCH_WINDOW[1] - LATCH_WINDOW[0]) / 0.05e-9) + 1)
+    assert min(times) == pytest.approx(edges[0] + LATCH_WINDOW[0]) and max(times) == pytest.approx(edges[-1] + LATCH_WINDOW[1])
+    assert all(any(0 <= time - edge - LATCH_WINDOW[0] + 1e-13 <= LATCH_WINDOW[1] - LATCH_WINDOW[0] + 2e-13 for edge in edges)
+               for time in times[::37])
+
+
+def test_weight_deck_draws_the_core_first_and_drives_its_isolated_inputs_through_bridges():
+    from pathlib import Path
+    from majra import weight_run
+    deck = weight_run.deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice",
+                           [Path("/root/cells/majra_core.spice"), Path("/root/benches/power_gating_cosim.spice")], 1.8, 1.8, 0.9)
+    joined = deck.replace("\n+ ", " ").split("\n")
+    devices = [line for line in joined if line.startswith("x")]
+    assert devices[0].startswith("xcore ") and devices[0].split()[14:29] == ["sample_d", "cal_d", "latch_d"] + \
+        [f"d{k}_d" for k in range(1, 13)]
+    bridge = next(line for line in joined if line.startswith("acontrols"))
+    assert bridge == "acontrols [sample cal latch " + " ".join(f"d{k}" for k in range(1, 13)) + "] [sample_d cal_d latch_d " + \
+        " ".join(f"d{k}_d" for k in range(1, 13)) + "] into_isolation"
+    assert "xunit" not in deck and "esave none" in deck
