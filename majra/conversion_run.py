@@ -18,7 +18,7 @@ STEP = 2e-9
 # rising clock edge. The clock reaches the latch through three bridges, the logic's image and a
 # kit buffer, whose delay alone moves with the corner. Every input lies half a unit or more from
 # each of its thresholds, so no decision is slow.
-LATCH_WINDOW = (1.15e-9, 2.6e-9)
+LATCH_WINDOW = (0.95e-9, 2.5e-9)
 DECIDED_MARGIN = 0.3e-9
 
 
