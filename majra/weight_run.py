@@ -6,12 +6,13 @@ from .weights import MID
 PERIOD = 125e-9
 STEP = 2e-9
 
-# offset: sampled, then decided twice with the top plates floating, the first trial before the
-# steps and the others after them, one every TRIAL_PERIOD
+# offset: sampled, then decided twice with the top plates floating
 TRACK = (100e-9, 350e-9)
 LATCH_EDGES = (400e-9, 525e-9)
+# The second decision is held from about 527 ns, so each trial stops soon after it. The steps of a
+# trial up to there are the same for any stop, because the largest step stays the 2 ns asked for.
 DECIDED = 560e-9
-TRIAL_PERIOD = 500e-9
+OFFSET_STOP = 570e-9
 OFFSET_SPAN = 24e-3
 TRIALS = 9
 
@@ -26,31 +27,25 @@ def slots():
     return [FIRST_SLOT + k * SLOT for k in range(len(MID))]
 
 
-def trial_shifts():
-    """How far each offset trial lies after the first, which is the one before the steps."""
-    later = slots()[-1] + SLOT
-    return [0.0] + [later + k * TRIAL_PERIOD for k in range(TRIALS - 1)]
-
-
 def deck(header, netlist, kit, core, vdd, vref, vcm):
     lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, *core) + ["vpd pd 0 0"]
 
-    # inputs, moved between the offset trials by alter
-    lines += ["vinp inp_source 0 dc {vcm}", "vinn inn_source 0 dc {vcm}", "rinp inp_source inp 100", "rinn inn_source inn 100"]
+    # inputs, moved between the offset trials by alterparam
+    lines += [".param offset_trial=0",
+              "vinp inp_source 0 dc {vcm + offset_trial/2}", "vinn inn_source 0 dc {vcm - offset_trial/2}",
+              "rinp inp_source inp 100", "rinn inn_source inn 100"]
 
     # controls
-    tracks = [(shift + TRACK[0], vdd) for shift in trial_shifts()] + [(shift + TRACK[1], 0) for shift in trial_shifts()]
-    lines.append(f"vsample sample 0 pwl({pwl(tracks, 0)})")
+    lines.append(f"vsample sample 0 pwl({pwl([(TRACK[0], vdd), (TRACK[1], 0)], 0)})")
     lines.append(f"vcal cal 0 pwl({pwl([(CAL[0], vdd), (CAL[1], 0)], 0)})")
-    edges = [shift + edge for shift in trial_shifts() for edge in LATCH_EDGES]
-    pulses = [(edge, vdd) for edge in edges] + [(edge + PERIOD / 2, 0) for edge in edges]
+    pulses = [(edge, vdd) for edge in LATCH_EDGES] + [(edge + PERIOD / 2, 0) for edge in LATCH_EDGES]
     lines += [f"vlatch latch_source 0 pwl({pwl(pulses, 0)})", "rlatch latch_source latch 50"]
     for k, slot in enumerate(slots()):
         mid = vdd * MID[k]
         events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
-    lines += timestep_grid(edges)
+    lines += timestep_grid(LATCH_EDGES)
 
     # into the core's isolated digital inputs with the isolation cells' delay at tt
     controls = ["sample", "cal", "latch"] + [f"d{k + 1}" for k in range(len(MID))]
@@ -63,30 +58,21 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
               "+ " + " ".join(f"d{k + 1}_d" for k in range(len(MID))) + " comp majra_core",
               "", ".save v(xcore.topp) v(xcore.topn) v(comp)", ".control"]
 
-    # The first trial and the steps run as before the later trials were added, so the steps do not
-    # depend on them.
-    stop = trial_shifts()[-1] + DECIDED + 10e-9
-    lines += ["esave none", *(f"stop when time = {shift + TRACK[0] - 10e-9:.10g}" for shift in trial_shifts()[1:]),
-              f"tran {STEP:g} {stop:.6g}"]
-
-    # Bisection of the offset, one trial at each stop: the decision of the last trial moves a bound,
-    # and the inputs move to the next trial before it tracks. The transient then resumes.
-    def decide(shift):
-        return [f"meas tran decided find v(comp) at={shift + DECIDED:.10g} > /dev/null",
-                f"if decided > {vdd / 2:.6g}", "  set offset_high = $trial", "else", "  set offset_low = $trial", "end",
-                "let trial = ($offset_low + $offset_high) / 2", "set trial = $&trial"]
-
-    lines += [f"set offset_low = {-OFFSET_SPAN:g}", f"set offset_high = {OFFSET_SPAN:g}", "set trial = 0"]
-    for before in trial_shifts()[:-1]:
-        lines += [*decide(before), f"let level = {vcm:.9g} + $trial / 2", "alter vinp dc = $&level",
-                  f"let level = {vcm:.9g} - $trial / 2", "alter vinn dc = $&level", "resume"]
-    lines += decide(trial_shifts()[-1])
-
+    stop = slots()[-1] + SLOT + 20e-9
+    lines += ["esave none", f"tran {STEP:g} {stop:.6g}"]
     for k, slot in enumerate(slots()):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
                 lines.append(f"meas tran step{k + 1}_{side}_{label} find v(xcore.top{side}) at={time:.6g}")
-    lines += ["let offset_low = $offset_low", "let offset_high = $offset_high",
+
+    # Bisection of the offset. Vectors belong to the plot of their transient, so the
+    # bounds and the trial are kept in variables. A session keeps its mismatch draw across reset.
+    decide = [f"meas tran decided find v(comp) at={DECIDED:.6g} > /dev/null",
+              f"if decided > {vdd / 2:.6g}", "  set offset_high = $trial", "else", "  set offset_low = $trial", "end",
+              "let trial = ($offset_low + $offset_high) / 2", "set trial = $&trial"]
+    lines += [f"set offset_low = {-OFFSET_SPAN:g}", f"set offset_high = {OFFSET_SPAN:g}", "set trial = 0", *decide,
+              f"repeat {TRIALS - 1}", "alterparam offset_trial = $trial", "reset", f"tran {STEP:g} {OFFSET_STOP:.6g}", *decide, "end",
+              "let offset_low = $offset_low", "let offset_high = $offset_high",
               "print offset_low", "print offset_high", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

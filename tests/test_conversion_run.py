@@ -110,21 +110,3 @@ def test_weight_deck_draws_the_core_first_and_drives_its_isolated_inputs_through
     assert bridge == "acontrols [sample cal latch " + " ".join(f"d{k}" for k in range(1, 13)) + "] [sample_d cal_d latch_d " + \
         " ".join(f"d{k}_d" for k in range(1, 13)) + "] into_isolation"
     assert "xunit" not in deck and "esave none" in deck
-
-
-def test_offset_trials_after_the_first_follow_the_steps_and_each_stops_before_it_tracks():
-    from pathlib import Path
-    from majra import weight_run
-    deck = weight_run.deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice", [Path("/root/a.spice")], 1.8, 1.8, 0.9)
-    lines = deck.split("\n")
-    shifts = weight_run.trial_shifts()
-    assert len(shifts) == weight_run.TRIALS and shifts[0] == 0
-    assert shifts[1] + weight_run.TRACK[0] > weight_run.slots()[-1] + weight_run.SLOT
-    assert [later - earlier for earlier, later in zip(shifts[1:], shifts[2:])] == pytest.approx([weight_run.TRIAL_PERIOD] * 7)
-    stops = [float(line.split("=")[1]) for line in lines if line.startswith("stop when time")]
-    reads = [float(line.split("at=")[1].split()[0]) for line in lines if line.startswith("meas tran decided")]
-    assert len(stops) == weight_run.TRIALS - 1 and len(reads) == weight_run.TRIALS
-    assert all(read < stop < shift + weight_run.TRACK[0] for read, stop, shift in zip(reads, stops, shifts[1:]))
-    assert lines.count("resume") == weight_run.TRIALS - 1 and "reset" not in lines
-    tran = next(line for line in lines if line.startswith("tran "))
-    assert float(tran.split()[2]) > reads[-1]
