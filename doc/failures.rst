@@ -243,3 +243,20 @@ The conversion record ran one conversion behind
    isolated ``valid`` held the previous conversion. The convert bench's check
    that each code is the sum of its decisions failed on it. The record now
    reads the gated logic's own outputs, as ``majra_cosim`` does.
+
+The top plate read 12.08 pF where the front end read 12.88 pF
+   The weight deck took the switched capacitance as 1296 bare MIM units of
+   9.245 fF from an AC run of one unit, so the wiring that the extracted array
+   adds between its top plate and its bottom plates was left out of C_T. An AC
+   run of the array as signoff gives it, with each bottom plate on its own 0 V
+   source, now reads 12.764 pF switched at typical, and C_T is 12.874 pF, within
+   4 fF of the front-end bench. The weights in farads and the model's kT/C follow
+   it. The codes and the searched coefficients at typical did not change.
+
+The convert bench ran out of its 20 minutes
+   On a machine loaded with five to seven other simulations, twelve conversions
+   with the always-on cells as transistors took more than the bench's 20
+   minutes, at about 100 CPU seconds a conversion, and signoff stopped the bench
+   after nine of them. The always-on cells now run in Icarus in the convert and
+   model decks, and the fine latch steps cover only the latch edge and its
+   decision.
