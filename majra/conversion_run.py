@@ -15,11 +15,12 @@ INPUT_DELAY = 10e-9
 SETTLED_BEFORE_SAMPLE = 250e-9
 STEP = 2e-9
 # Fine steps run from just before the latch's own edge to a margin past its decision, after each
-# rising clock edge. The clock reaches the latch through three bridges, the logic's image and a
-# kit buffer, whose delay alone moves with the corner. Every input lies half a unit or more from
-# each of its thresholds, so no decision is slow.
-LATCH_WINDOW = (0.95e-9, 2.5e-9)
-DECIDED_MARGIN = 0.3e-9
+# rising clock edge. The clock reaches the latch through two bridges, the logic's image and a kit
+# buffer, whose delay alone moves with the corner: the earliest edge came 1.18 to 1.27 ns and the
+# latest decision 1.80 to 1.91 ns after the clock at fast, typical and slow. Every input lies half a
+# unit or more from each of its thresholds, so no decision is slow.
+LATCH_WINDOW = (1.05e-9, 2.25e-9)
+DECIDED_MARGIN = 0.2e-9
 
 
 def coefficient_hex(coefficients):
