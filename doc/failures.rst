@@ -234,8 +234,8 @@ A second Icarus image would not run beside the logic's
    ``libvvp`` a process, and the second instance stopped with "This VVP
    simulation has already run and can not be reused". The convert and model
    decks now run the gated logic and the always-on cells in one image,
-   ``majra_cosim_aon``, and their ``power_gating`` keeps only the header and the
-   isolation's delay.
+   ``majra_cosim_aon``, and their ``power_gating`` keeps only the header and one
+   bridge for each isolated output.
 
 The conversion record ran one conversion behind
    With the kit's zero-delay models, ``valid`` passed its isolation cell before
