@@ -305,3 +305,36 @@ ngspice did not expand $SIGNOFF_DIR
    bench with "no such variable", because ngspice reads $NAME there as its own
    variable. The deck writes stress.raw into its working directory, which is the
    run folder.
+
+A second Icarus image would not run beside the logic's
+   The always-on cells were first given a ``d_cosim`` instance of their own in
+   ``power_gating``, next to the logic's. ngspice's Icarus shim loads one
+   ``libvvp`` a process, and the second instance stopped with "This VVP
+   simulation has already run and can not be reused". The convert and model
+   decks now run the gated logic and the always-on cells in one image,
+   ``majra_cosim_aon``, and their ``power_gating`` keeps only the header and one
+   bridge for each isolated output.
+
+The conversion record ran one conversion behind
+   With the kit's zero-delay models, ``valid`` passed its isolation cell before
+   the code passed its own, and the record written at the rising edge of the
+   isolated ``valid`` held the previous conversion. The convert bench's check
+   that each code is the sum of its decisions failed on it. The record now
+   reads the gated logic's own outputs, as ``majra_cosim`` does.
+
+The top plate read 12.08 pF where the front end read 12.88 pF
+   The weight deck took the switched capacitance as 1296 bare MIM units of
+   9.245 fF from an AC run of one unit, so the wiring that the extracted array
+   adds between its top plate and its bottom plates was left out of C_T. An AC
+   run of the array as signoff gives it, with each bottom plate on its own 0 V
+   source, now reads 12.764 pF switched at typical, and C_T is 12.874 pF, within
+   4 fF of the front-end bench. The weights in farads and the model's kT/C follow
+   it. The codes and the searched coefficients at typical did not change.
+
+The convert bench ran out of its 20 minutes
+   On a machine loaded with five to seven other simulations, twelve conversions
+   with the always-on cells as transistors took more than the bench's 20
+   minutes, at about 100 CPU seconds a conversion, and signoff stopped the bench
+   after nine of them. The always-on cells now run in Icarus in the convert and
+   model decks, and the fine latch steps cover only the latch edge and its
+   decision.

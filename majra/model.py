@@ -9,7 +9,8 @@ from . import model_run, spice
 from .blocks import measure
 from .convert import KIT
 from .enob import enob
-from .weights import WEIGHTS, design_coefficients
+from .stimulus import core_files
+from .weights import UNITS, WEIGHTS, design_coefficients
 
 ERROR = 0.05
 CALIBRATION_SEED = 1
@@ -55,7 +56,7 @@ def corner_blocks(folder, root):
     vdd, vref, vcm, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "VCM", "TEMP"))
     kit = folder / "kit_cells.spice"
     kit.write_text(spice.kit_cells(KIT))
-    return measure(folder, header, netlist, kit, root / "cells" / "majra_core.spice", vdd, vref, vcm, temp), vref
+    return measure(folder, header, netlist, kit, core_files(root), vdd, vref, vcm, temp), vref
 
 
 def write_seconds(folder, seconds):
@@ -72,7 +73,8 @@ def main():
 
     found = {"enob": outcome.enob, "enob_uncal": outcome.enob_uncal, "sweeps": outcome.sweeps,
              "offset_mv": blocks.offset * 1e3, "noise_mv": blocks.noise * 1e3, "c_total_ff": outcome.c_total * 1e15}
-    found |= {f"weight_{k + 1}": weight / blocks.c_unit for k, weight in enumerate(outcome.weights)}
+    unit = blocks.c_switched / UNITS
+    found |= {f"weight_{k + 1}": weight / unit for k, weight in enumerate(outcome.weights)}
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

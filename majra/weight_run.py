@@ -5,13 +5,14 @@ from .weights import MID
 
 PERIOD = 125e-9
 STEP = 2e-9
-AC_FREQUENCY = 1e5
 
 # offset: sampled, then decided twice with the top plates floating
 TRACK = (100e-9, 350e-9)
 LATCH_EDGES = (400e-9, 525e-9)
-DECIDED = 640e-9
-OFFSET_STOP = 660e-9
+# The second decision is held from about 527 ns, so each trial stops soon after it. The steps of a
+# trial up to there are the same for any stop, because the largest step stays the 2 ns asked for.
+DECIDED = 560e-9
+OFFSET_STOP = 570e-9
 OFFSET_SPAN = 24e-3
 TRIALS = 9
 
@@ -27,7 +28,7 @@ def slots():
 
 
 def deck(header, netlist, kit, core, vdd, vref, vcm):
-    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, core) + ["vpd pd 0 0"]
+    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, *core) + ["vpd pd 0 0"]
 
     # inputs, moved between the offset trials by alterparam
     lines += [".param offset_trial=0",
@@ -46,20 +47,19 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
 
     lines += timestep_grid(LATCH_EDGES)
 
+    # into the core's isolated digital inputs with the isolation cells' delay at tt
+    controls = ["sample", "cal", "latch"] + [f"d{k + 1}" for k in range(len(MID))]
+    lines += [".model into_isolation adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.12n fall_delay=0.15n",
+              f"acontrols [{' '.join(controls)}] [{' '.join(name + '_d' for name in controls)}] into_isolation"]
+
     # Mismatch is drawn in the order of the netlist's devices, so the core comes first, as in
     # the conversions' deck, and both runs of a sample draw the same core.
-    lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal latch",
-              "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
-              # two clock edges let the always-on synchroniser release the isolation before any step
-              f"vrst rst_n 0 pwl({pwl([(5e-9, vdd)], 0)})", f"vclk clk 0 pwl({pwl([(20e-9, vdd), (30e-9, 0), (50e-9, vdd), (60e-9, 0)], 0)})",
-              "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1", "",
-              ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
+    lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample_d cal_d latch_d",
+              "+ " + " ".join(f"d{k + 1}_d" for k in range(len(MID))) + " comp majra_core",
+              "", ".save v(xcore.topp) v(xcore.topn) v(comp)", ".control"]
 
-    # one unit as the array draws it, for the top plate's capacitance in farads
     stop = slots()[-1] + SLOT + 20e-9
-    lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-              f"let c_unit = abs(imag(i(vunit))) / (2 * pi * {AC_FREQUENCY:g})",
-              "print c_unit", f"tran {STEP:g} {stop:.6g}"]
+    lines += ["esave none", f"tran {STEP:g} {stop:.6g}"]
     for k, slot in enumerate(slots()):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
@@ -78,7 +78,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
 
 
 def names():
-    return ["c_unit", "offset_low", "offset_high"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID))
+    return ["offset_low", "offset_high"] + [f"step{k + 1}_{side}_{label}" for k in range(len(MID))
                                                       for side in "pn" for label in ("low", "high")]
 
 
