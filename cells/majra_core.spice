@@ -6,9 +6,12 @@ xgating VDDD VSSD VDDL CLK RST_N PD RELEASED SAMPLE CAL_SAMPLE LATCH_EN D1 D2 D3
 + sample_i cal_i latch_i d1_i d2_i d3_i d4_i d5_i d6_i d7_i d8_i d9_i d10_i d11_i d12_i power_gating
 
 * logic to analog
+* VDDD and VDDA may differ by 0.18 V either way. PD and the latch clock stay on VDDD, as the pmos
+* that they reach in the bias and the latch are hvt. The switches' plain pmos take SAMPLE and
+* CAL_SAMPLE at VDDA from level shifters.
 xpd_buf PD VSSD VSSD VDDD VDDD pd_a sky130_fd_sc_hd__buf_2
-xsample_buf sample_i VSSD VSSD VDDD VDDD sample_a sky130_fd_sc_hd__buf_4
-xcal_buf cal_i VSSD VSSD VDDD VDDD cal_a sky130_fd_sc_hd__buf_2
+xsample_shift sample_i VSSA VDDA VDDD VDDA sample_a sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 $ output stage of the buf_4 it replaces
+xcal_shift cal_i VSSA VDDA VDDD VDDA cal_a sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 $ output stage of the buf_2 it replaces
 xlatch_buf latch_i VSSD VSSD VDDD VDDD latch_a sky130_fd_sc_hd__clkbuf_4
 
 * dac bits: inverted for the p driver and buffered for the n driver, so p holds the code
@@ -55,9 +58,12 @@ xarrayn topn botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 botn11
 xbias ibias pd_a VDDA VSSA bias
 xpreamp topp topn prep pren ibias VDDA VSSA preamp
 xlatch prep pren latch_a outp outn VDDA VSSA strongarm
-xcomp_buf outp VSSD VSSD VDDD VDDD COMP sky130_fd_sc_hd__buf_1
+
+* analog to logic
+* a level shifter, because a VDDD buffer leaks about 10 nA from an input at VDDA 0.18 V below it at fast
+xcomp_shift outp VSSD VDDD VDDA VDDD COMP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 $ smallest, it drives one bridge
 * keeps the latch outputs equally loaded
-xdummy_buf outn VSSD VSSD VDDD VDDD dummy sky130_fd_sc_hd__buf_1
+xdummy_shift outn VSSD VDDD VDDA VDDD dummy sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 .ends majra_core
 
 

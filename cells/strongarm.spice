@@ -12,10 +12,13 @@ xpa lp ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xpb ln lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpa
 
 * reset
-xrlp lp CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ resets in well under a ns
-xrln ln CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xrlp
-xrdp dp CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears memory on dp
-xrdn dn CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xrdp
+* hvt, because CLK comes from a VDDD buffer and can sit 0.18 V below VDDA while the latch decides.
+* A plain pmos leaks about 0.35 uA a device there at ff and 105 C. A level shifter would add 0.18 ns to
+* the clock at slow.
+xrlp lp CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ resets in well under a ns
+xrln ln CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xrlp
+xrdp dp CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears memory on dp
+xrdn dn CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xrdp
 
 * output inverters
 * They give lp and ln equal loads whatever the sr latch holds. Loading the latch
