@@ -1,11 +1,12 @@
 comparator gain, bandwidth and decisions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vddd = {vdd}
 
 * supplies, the preamp's loads on their own
 vdda vdda 0 {vdd}
 vpre vpre 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vpd pd 0 0
 
 * differential input, stepped at each falling clock edge
@@ -22,7 +23,7 @@ rinp inpdrive inp 100
 rinn inndrive inn 100
 
 * latch enable through a kit buffer
-vclk clkdrive 0 pulse(0 {vdd} 199.5n 1n 1n 61.5n 125n)
+vclk clkdrive 0 pulse(0 {vddd} 199.5n 1n 1n 61.5n 125n)
 rclk clkdrive clkin 50
 xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
@@ -30,8 +31,8 @@ xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 xbias ibias pd vdda 0 bias
 xpre inp inn prep pren ibias vpre 0 preamp
 xlatch prep pren clk outp outn vdda 0 strongarm
-xloadp outp 0 0 vddd vddd bufp sky130_fd_sc_hd__buf_1
-xloadn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_1
+xloadp outp 0 vddd vdda vddd bufp sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+xloadn outn 0 vddd vdda vddd bufn sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 
 .save v(prep) v(pren) v(clk) v(outp) v(outn) i(vpre)
 
@@ -40,7 +41,7 @@ xloadn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_1
 * metastable phase and small decisions come out wrong; gear integration damps
 * the regeneration in the same way.
 .options trtol=1
-.csparam half={vdd/2}
+.csparam half={vddd/2}
 
 .control
 ac dec 100 1k 10g

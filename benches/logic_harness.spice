@@ -1,4 +1,4 @@
-* the logic in d_cosim and its bridges; the including deck defines the model logic
+* the logic in d_cosim and its bridges; the including deck defines the model logic and vddd
 
 alogic [logic_clk logic_rst_n logic_start logic_cal logic_comp
 + logic_level11 logic_level10 logic_level9 logic_level8 logic_level7 logic_level6
@@ -22,7 +22,7 @@ atied [0 0 0 0 0 0 0 0 0 0 0 0 0]
 + [logic_cal logic_level11 logic_level10 logic_level9 logic_level8 logic_level7 logic_level6
 + logic_level5 logic_level4 logic_level3 logic_level2 logic_level1 logic_level0] into_logic
 
-.model out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
+.model out_of_logic dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n
 aoutputs [logic_sample logic_cal_sample logic_latch_en
 + logic_dac11 logic_dac10 logic_dac9 logic_dac8 logic_dac7 logic_dac6
 + logic_dac5 logic_dac4 logic_dac3 logic_dac2 logic_dac1 logic_dac0

@@ -23,8 +23,8 @@ class Blocks:
     seconds: dict
 
 
-def noise_deck(header, netlist, kit):
-    lines = deck_start("majra preamplifier noise, an estimate", header, netlist, kit) + ["vpd pd 0 0"]
+def noise_deck(header, netlist, kit, vddd):
+    lines = deck_start("majra preamplifier noise, an estimate", header, netlist, kit, vddd=vddd) + ["vpd pd 0 0"]
 
     # inputs at the common mode through quiet source resistors, so that only the comparator counts
     lines += ["vinp inp_source 0 dc {vcm} ac 1", "vinn inn_source 0 dc {vcm}",
@@ -34,7 +34,8 @@ def noise_deck(header, netlist, kit):
     lines += ["vclk clk_source 0 0", "rclk clk_source clk_in 50", "xclk_buf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
               "xbias ibias pd vdda 0 bias", "xpreamp inp inn prep pren ibias vdda 0 preamp",
               "xlatch prep pren clk outp outn vdda 0 strongarm",
-              "xload_p outp 0 0 vddd vddd load_p sky130_fd_sc_hd__buf_1", "xload_n outn 0 0 vddd vddd load_n sky130_fd_sc_hd__buf_1"]
+              "xload_p outp 0 vddd vdda vddd load_p sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1",
+              "xload_n outn 0 vddd vdda vddd load_n sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"]
 
     # KLU breaks .noise, so Sparse 1.3 solves it
     low, high = NOISE_BAND
@@ -44,12 +45,12 @@ def noise_deck(header, netlist, kit):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
+def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp, vddd):
     """Simulate the blocks in folder and return the model's figures at their corner.
 
     header and netlist are the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, kit a file of the kit's
-    cells that majra_core uses, core the path of cells/majra_core.spice. vdd, vref and vcm are in volts
-    and temp in degrees Celsius.
+    cells that majra_core uses, core the path of cells/majra_core.spice. vdd (VDDA), vref, vcm and vddd
+    are in volts and temp in degrees Celsius.
 
     The weight deck gives each decision's differential step (volts, MSB first), one MIM unit's
     capacitance and the comparator offset that the bisection reads (volts, input-referred). The
@@ -59,12 +60,12 @@ def measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp):
     kelvin and seconds holds the CPU seconds of each ngspice run. Raises spice.SimulationFailed or
     ValueError when a run fails or a figure is unusable.
     """
-    output, weight_seconds = spice.run(weight_run.deck(header, netlist, kit, core, vdd, vref, vcm), folder, "weights")
+    output, weight_seconds = spice.run(weight_run.deck(header, netlist, kit, core, vdd, vref, vcm, vddd), folder, "weights")
     found = spice.values(output, weight_run.names())
     steps = weight_run.steps(found)
     offset = weight_run.offset(found["offset_low"], found["offset_high"])
 
-    output, noise_seconds = spice.run(noise_deck(header, netlist, kit), folder, "noise")
+    output, noise_seconds = spice.run(noise_deck(header, netlist, kit, vddd), folder, "noise")
     noise = spice.values(output, ["noise_v"])["noise_v"]
     return figures(steps, found["c_unit"], offset, noise, vref, temp, {"weights": weight_seconds, "noise": noise_seconds})
 

@@ -27,29 +27,29 @@ def track_starts(count):
     return [FIRST_TRACK + index * CONVERSION for index in range(count)]
 
 
-def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients):
+def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients, vddd):
     starts = track_starts(len(inputs))
     stop = starts[-1] + CONVERSION + 2 * PERIOD
     positive = pwl([(start + INPUT_DELAY, vcm + volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm + inputs[0] / 2)
     negative = pwl([(start + INPUT_DELAY, vcm - volts / 2) for start, volts in zip(starts[1:], inputs[1:])], vcm - inputs[0] / 2)
-    lines = deck_start("majra conversions", header, netlist, kit, core, root / HARNESS) + [
+    lines = deck_start("majra conversions", header, netlist, kit, core, root / HARNESS, vddd=vddd) + [
              '.model logic d_cosim simulation="ivlng" delay=0.35n',
              f'+ sim_args=["majra_cosim.vvp" "+coef+{coefficient_hex(coefficients)}" "+record+record.txt"]',
              f"vinp inp_source 0 pwl({positive})", "rinp inp_source inp 100",
              f"vinn inn_source 0 pwl({negative})", "rinn inn_source inn 100",
-             f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clock_source clk 50",
+             f"vclock clock_source 0 pulse(0 {vddd} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clock_source clk 50",
              "cclock clk 0 10f",
-             f"vreset reset_source 0 pwl({pwl([(RESET_RELEASE, vdd)], 0)})", "rreset reset_source rst_n 50", "creset rst_n 0 10f",
+             f"vreset reset_source 0 pwl({pwl([(RESET_RELEASE, vddd)], 0)})", "rreset reset_source rst_n 50", "creset rst_n 0 10f",
              "vpd pd_source 0 0", "rpd pd_source pd 50", "cpd pd 0 10f",
-             f"vstart start_source 0 {vdd}", "rstart start_source start 50", "cstart start 0 10f", "",
+             f"vstart start_source 0 {vddd}", "rstart start_source start 50", "cstart start 0 10f", "",
              *timestep_grid([start + (3 + decision) * PERIOD for start in starts for decision in range(1, 13)], LATCH_WINDOW),
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
              ".save v(sample) v(valid) v(xcore.latch_a) i(vvdda) i(vvddd) i(vvref)", ".control", f"tran {STEP:g} {stop:.6g}"]
     for index in range(len(inputs)):
-        lines += [f"meas tran sample_rise{index} when v(sample)={vdd / 2} rise={index + 1}",
-                  f"meas tran sample_fall{index} when v(sample)={vdd / 2} fall={index + 1}"]
-    lines.append(f"meas tran latch_first when v(xcore.latch_a)={vdd / 2} rise=1")
+        lines += [f"meas tran sample_rise{index} when v(sample)={vddd / 2} rise={index + 1}",
+                  f"meas tran sample_fall{index} when v(sample)={vddd / 2} fall={index + 1}"]
+    lines.append(f"meas tran latch_first when v(xcore.latch_a)={vddd / 2} rise=1")
     lines += [f"meas tran ivdda avg i(vvdda) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivref avg i(vvref) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",
               f"meas tran ivddd avg i(vvddd) from={starts[0]:.6g} to={starts[-1] + CONVERSION:.6g}",

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import conversion_run, model_run, spice
+from .stimulus import corner_vddd
 from .blocks import measure
 from .linearity import worst_deviation
 from .placement import below_trial, place, targets
@@ -13,7 +14,9 @@ from .weights import UNITS, WEIGHTS, design_coefficients
 
 KIT = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_4",
        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__nor2b_1", "sky130_fd_sc_hd__dfrtp_1",
-       "sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_inputiso1n_1"]
+       "sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_inputiso1n_1",
+       "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2",
+       "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4"]
 OVERRANGE = 1.1
 CALIBRATION_SEED = 1
 INPUTS_SEED = 3
@@ -80,6 +83,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vref, vcm, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "VCM", "TEMP"))
+    vddd = corner_vddd()
     root = Path.cwd()
     kit = folder / "kit_cells.spice"
     kit.write_text(spice.kit_cells(KIT))
@@ -87,7 +91,7 @@ def main():
     seconds = {}
 
     # dac steps, offset, top-plate capacitance and noise
-    blocks = measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp)
+    blocks = measure(folder, header, netlist, kit, core, vdd, vref, vcm, temp, vddd)
     seconds |= blocks.seconds
     steps, offset = blocks.steps, blocks.offset
     weight_coefficients = coefficients_from_steps(steps)
@@ -114,7 +118,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(root / conversion_run.COSIM)
     (folder / "record.txt").unlink(missing_ok=True)
-    deck, starts = conversion_run.deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients)
+    deck, starts = conversion_run.deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients, vddd)
     output, seconds["conversions"] = spice.run(deck, folder, "conversions")
     timing = spice.values(output, conversion_run.names(len(inputs)))
     conversion_run.check_timing(timing, starts)

@@ -9,6 +9,7 @@ from . import model_run, spice
 from .blocks import measure
 from .convert import KIT
 from .enob import enob
+from .stimulus import corner_vddd
 from .weights import WEIGHTS, design_coefficients
 
 ERROR = 0.05
@@ -55,7 +56,8 @@ def corner_blocks(folder, root):
     vdd, vref, vcm, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "VCM", "TEMP"))
     kit = folder / "kit_cells.spice"
     kit.write_text(spice.kit_cells(KIT))
-    return measure(folder, header, netlist, kit, root / "cells" / "majra_core.spice", vdd, vref, vcm, temp), vref
+    return measure(folder, header, netlist, kit, root / "cells" / "majra_core.spice", vdd, vref, vcm, temp,
+                   corner_vddd()), vref
 
 
 def write_seconds(folder, seconds):

@@ -1,14 +1,21 @@
+import os
+
 EDGE = 1e-9
 
 # supplies, the reference through its bond wire, and VCM through its source resistance
-SUPPLIES = ["vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}",
+SUPPLIES = ["vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}",
             "vvref vref_source 0 {vref}", "rvref vref_source vref_series 1", "lvref vref_series vref 2n",
             "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 100"]
 
 
-def deck_start(title, *includes):
-    """A deck's title line and its includes, then the bench's supplies."""
-    return [title, *(f'.include "{path}"' for path in includes), "", *SUPPLIES]
+def corner_vddd(environ=os.environ):
+    """VDDD in volts: the corner's own where it sets one, else VDDA's."""
+    return float(environ.get("SIGNOFF_VDDD") or environ["SIGNOFF_VDD"])
+
+
+def deck_start(title, *includes, vddd):
+    """A deck's title line and its includes, then the bench's supplies with VDDD at vddd volts."""
+    return [title, *(f'.include "{path}"' for path in includes), "", f".param vddd = {vddd:.6g}", *SUPPLIES]
 
 
 def pwl(events, start):

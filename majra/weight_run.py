@@ -26,8 +26,8 @@ def slots():
     return [FIRST_SLOT + k * SLOT for k in range(len(MID))]
 
 
-def deck(header, netlist, kit, core, vdd, vref, vcm):
-    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, core) + ["vpd pd 0 0"]
+def deck(header, netlist, kit, core, vdd, vref, vcm, vddd):
+    lines = deck_start("majra dac steps and comparator offset", header, netlist, kit, core, vddd=vddd) + ["vpd pd 0 0"]
 
     # inputs, moved between the offset trials by alterparam
     lines += [".param offset_trial=0",
@@ -35,13 +35,13 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
               "rinp inp_source inp 100", "rinn inn_source inn 100"]
 
     # controls
-    lines.append(f"vsample sample 0 pwl({pwl([(TRACK[0], vdd), (TRACK[1], 0)], 0)})")
-    lines.append(f"vcal cal 0 pwl({pwl([(CAL[0], vdd), (CAL[1], 0)], 0)})")
-    pulses = [(edge, vdd) for edge in LATCH_EDGES] + [(edge + PERIOD / 2, 0) for edge in LATCH_EDGES]
+    lines.append(f"vsample sample 0 pwl({pwl([(TRACK[0], vddd), (TRACK[1], 0)], 0)})")
+    lines.append(f"vcal cal 0 pwl({pwl([(CAL[0], vddd), (CAL[1], 0)], 0)})")
+    pulses = [(edge, vddd) for edge in LATCH_EDGES] + [(edge + PERIOD / 2, 0) for edge in LATCH_EDGES]
     lines += [f"vlatch latch_source 0 pwl({pwl(pulses, 0)})", "rlatch latch_source latch 50"]
     for k, slot in enumerate(slots()):
-        mid = vdd * MID[k]
-        events = [(slot, 0), (slot + 100e-9, vdd), (slot + 200e-9, mid)]
+        mid = vddd * MID[k]
+        events = [(slot, 0), (slot + 100e-9, vddd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
     lines += timestep_grid(LATCH_EDGES)
@@ -51,7 +51,8 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal latch",
               "+ " + " ".join(f"d{k + 1}" for k in range(len(MID))) + " comp majra_core",
               # two clock edges let the always-on synchroniser release the isolation before any step
-              f"vrst rst_n 0 pwl({pwl([(5e-9, vdd)], 0)})", f"vclk clk 0 pwl({pwl([(20e-9, vdd), (30e-9, 0), (50e-9, vdd), (60e-9, 0)], 0)})",
+              f"vrst rst_n 0 pwl({pwl([(5e-9, vddd)], 0)})",
+              f"vclk clk 0 pwl({pwl([(20e-9, vddd), (30e-9, 0), (50e-9, vddd), (60e-9, 0)], 0)})",
               "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1", "vunit unit 0 dc 0 ac 1", "",
               ".save v(xcore.topp) v(xcore.topn) v(comp) i(vunit)", ".control"]
 
@@ -68,7 +69,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm):
     # Bisection of the offset. Vectors belong to the plot of their transient, so the
     # bounds and the trial are kept in variables. A session keeps its mismatch draw across reset.
     decide = [f"meas tran decided find v(comp) at={DECIDED:.6g} > /dev/null",
-              f"if decided > {vdd / 2:.6g}", "  set offset_high = $trial", "else", "  set offset_low = $trial", "end",
+              f"if decided > {vddd / 2:.6g}", "  set offset_high = $trial", "else", "  set offset_low = $trial", "end",
               "let trial = ($offset_low + $offset_high) / 2", "set trial = $&trial"]
     lines += [f"set offset_low = {-OFFSET_SPAN:g}", f"set offset_high = {OFFSET_SPAN:g}", "set trial = 0", *decide,
               f"repeat {TRIALS - 1}", "alterparam offset_trial = $trial", "reset", f"tran {STEP:g} {OFFSET_STOP:.6g}", *decide, "end",

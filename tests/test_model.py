@@ -48,12 +48,13 @@ def test_figures_refuse_garbled_measurements(steps, c_unit, noise):
 
 
 def test_noise_deck_reads_the_corner_and_solves_with_sparse():
-    deck = noise_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice")
+    deck = noise_deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice", 1.71)
     assert deck.split("\n")[0].startswith("majra")
     for path in ("/run/header.spice", "/run/cells.spice", "/run/kit.spice"):
         assert f'.include "{path}"' in deck
     assert ".options sparse" in deck and "noisy=0" in deck
     assert ".lib" not in deck and "{vcm}" in deck
+    assert ".param vddd = 1.71" in deck and "vvddd vddd 0 {vddd}" in deck
 
 
 # parameters and stimulus
