@@ -1,15 +1,18 @@
 majra wake from power-down
+.param vddd = {vdd}
 
 * The input sits at the centre of a unit step at typical, where the design
 * coefficients give a raw code of 664.875, so a late bias shows as a code step
 * and a tiny shift does not.
 .param vin = 0.5322
 
-* Power-down comes in the latch pulse of decision 3 of the first conversion, so the
-* top plates hold tracked levels and not the kick that the operating point leaves.
-* It is released 2 ns before a rising clock edge, so that the wake count starts at once.
-.param sleep = 1.52u
-.param release = 5.5u
+* The first conversion is the reference for the wake. The bias starts at its
+* operating point, and the conversion's own tracking clears the kick that the
+* operating point leaves on the top plates.
+* Power-down comes in the latch pulse of decision 3 of the second conversion. It
+* is released 2 ns before a rising clock edge, so that the wake count starts at once.
+.param sleep = 3.52u
+.param release = 7.5u
 
 * The bench holds VDDL at VSSD inside power-down, and moves it only while the
 * header is off. The header's current is then the most that the gated logic
@@ -30,8 +33,8 @@ majra wake from power-down
 
 * supplies and reference
 vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvddl vddl 0 pwl(0 {vdd} {rail_low} {vdd} {rail_low + 10n} 0 {rail_high} 0 {rail_high + 10n} {vdd})
+vvddd vddd 0 {vddd}
+vvddl vddl 0 pwl(0 {vddd} {rail_low} {vddd} {rail_low + 10n} 0 {rail_high} 0 {rail_high + 10n} {vddd})
 vvref vref_source 0 {vref}
 rvref vref_source vref_series 1
 lvref vref_series vref 2n
@@ -45,16 +48,16 @@ vinn inn_source 0 {vcm - vin/2}
 rinn inn_source inn 100
 
 * controls
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vclock clock_source 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 cclock clk 0 10f
-vreset reset_source 0 pwl(0 0 60n 0 61n {vdd})
+vreset reset_source 0 pwl(0 0 60n 0 61n {vddd})
 rreset reset_source rst_n 50
 creset rst_n 0 10f
-vpd pd_source 0 pwl(0 0 {sleep} 0 {sleep + 1n} {vdd} {release - 2n} {vdd} {release - 1n} 0)
+vpd pd_source 0 pwl(0 0 {sleep} 0 {sleep + 1n} {vddd} {release - 2n} {vddd} {release - 1n} 0)
 rpd pd_source pd 50
 cpd pd 0 10f
-vstart start_source 0 {vdd}
+vstart start_source 0 {vddd}
 rstart start_source start 50
 cstart start 0 10f
 
@@ -75,7 +78,7 @@ xpins vddd 0 released busy valid code9 code8 code7 code6 code5 code4 code3 code2
 
 * code at the pins as a number
 bcode code 0 v = (512*v(code9_pin) + 256*v(code8_pin) + 128*v(code7_pin) + 64*v(code6_pin) + 32*v(code5_pin)
-+ + 16*v(code4_pin) + 8*v(code3_pin) + 4*v(code2_pin) + 2*v(code1_pin) + v(code0_pin)) / {vdd}
++ + 16*v(code4_pin) + 8*v(code3_pin) + 4*v(code2_pin) + 2*v(code1_pin) + v(code0_pin)) / {vddd}
 
 * Steps of up to 2 ns keep the long power-down affordable. Breakpoints every 0.1 ns
 * from 0.6 to 2.5 ns after each rising clock edge keep the step small where the
@@ -92,7 +95,7 @@ rgrid4 grid4 0 1k
 rgrid5 grid5 0 1k
 
 .save v(sample) v(valid_pin) v(code) v(xcore.ibias) i(vvdda) i(vvddd) i(vvddl) i(vvref)
-.tran 2n {release + 4.8u}
+.tran 2n {release + 2.85u}
 
 * power-down current from every supply, settled, and again later
 .meas tran ipd_dda avg i(vvdda) from={settled} to={late}
@@ -112,18 +115,20 @@ rgrid5 grid5 0 1k
 
 * no code from the conversion that power-down cut short
 .meas tran valid_area integ v(valid_pin) from={sleep} to={release + 2.5u}
-.meas tran interrupted_valids param='floor(valid_area / (vdd * 125e-9) + 0.5)'
+.meas tran interrupted_valids param='floor(valid_area / (vddd * 125e-9) + 0.5)'
 
-* first conversion after release against the next
-.meas tran sampled when v(sample)=0.9 fall=2
+* the reference before power-down, and the first conversion after release
+.meas tran reference_valid when v(valid_pin)={vddd/2} fall=1
+.meas tran reference_code find v(code) when v(valid_pin)={vddd/2} fall=1
+.meas tran reference_before_sleep_ns param='(sleep - reference_valid) * 1e9'
+.meas tran sampled when v(sample)={vddd/2} fall=1 td={release}
 .meas tran sample_after_release_ns param='(sampled - release + 1.5n) * 1e9'
-.meas tran wake_code find v(code) when v(valid_pin)=0.9 fall=1
-.meas tran steady_code find v(code) when v(valid_pin)=0.9 fall=2
-.meas tran error_lsb param='abs(wake_code - steady_code)'
+.meas tran wake_code find v(code) when v(valid_pin)={vddd/2} fall=1 td={release}
+.meas tran error_lsb param='abs(wake_code - reference_code)'
 
-* preamp tail gate at the first sample against its final level
-.meas tran ibias_final find v(xcore.ibias) at={release + 4.7u}
-.meas tran ibias_sampled find v(xcore.ibias) when v(sample)=0.9 fall=2
-.meas tran bias_error_mv param='(ibias_final - ibias_sampled) * 1e3'
+* preamp tail gate at the first sample after release, against its level at the reference's sample
+.meas tran ibias_reference find v(xcore.ibias) when v(sample)={vddd/2} fall=1
+.meas tran ibias_sampled find v(xcore.ibias) when v(sample)={vddd/2} fall=1 td={release}
+.meas tran bias_error_mv param='(ibias_reference - ibias_sampled) * 1e3'
 
 .end
