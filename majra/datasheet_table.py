@@ -7,6 +7,7 @@ CORNERS = ["tt", "slow", "fast"]
 SOURCES = {
     "convert": "transistors, array extracted",
     "wake": "transistors, array extracted",
+    "wake_split": "transistors, array extracted",
     "frontend": "transistors, array extracted",
     "model": "model, figures from transistors",
     "bias": "schematic",
@@ -53,12 +54,14 @@ def limit(row):
 
 
 def cell(row, taken, corner):
-    """The row's figure at one corner; mismatch samples give their worst, marked with the count."""
+    """The row's figure at one corner; mismatch samples give their worst, marked with the count. A row with
+    conditions (at) gives its worst over them."""
     if "corners" in row and corner not in row["corners"]:
         return "n/a"
     samples = [figure for where, figures in taken.items() if where.replace(" ", "_").startswith(f"{corner}_sample_")
                for figure in figures]
-    plain = taken.get(corner, [])
+    plain = [figure for where, figures in taken.items() if where.split(" ")[0] == corner and "=" in where
+             for figure in figures] if "at" in row else taken.get(corner, [])
     if samples:
         return f"{worst(row, samples):.4g} (worst of {len(samples)} samples)"
     if plain:

@@ -16,6 +16,14 @@ about = "Speed"
 figure = "model.speed"
 min = 9.0
 corners = ["tt"]
+
+[[spec]]
+name = "split"
+about = "Current with the supplies apart"
+figure = "wake_split.current_ua"
+max = 2.0
+corners = ["fast"]
+at = {vddd = 1.71}
 """
 
 
@@ -46,3 +54,15 @@ def test_an_empty_or_garbled_record_fails(tmp_path, records):
     write(tmp_path, records)
     with pytest.raises(ValueError):
         values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("order", [(0.4, 0.6), (0.6, 0.4)])
+def test_a_row_with_conditions_reads_its_runs_at_the_corner(tmp_path, order):
+    write(tmp_path, ["split,fast,9.0,uA,schematic"] + [f"split,fast vddd={volts},{value},uA,schematic"
+                                                          for volts, value in zip((1.71, 1.8), order)])
+    found = values(tmp_path / "values.csv")
+    row = {"max": 2.0, "corners": ["fast"], "at": {"vddd": [1.71, 1.8]}}
+    assert cell(row, found["split"], "fast") == "0.6"
+    assert cell(row, {}, "fast") == "not run"
+    text = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X")
+    assert "     - 0.6" in text and "transistors, array extracted" in text
