@@ -49,17 +49,21 @@ build/gds/cdac_array.gds: layout/cdac_array.py majra/weights.py $(VENV)/ready
 	python3 -m layout.cdac_array $@
 
 # the short benches once at each crossing of process, supply, temperature and passives, and convert at two,
-# outside CI; every run has its own folder
+# then wake, comparator and convert with VDDA and VDDD apart, outside CI; every run has its own folder
 CROSSINGS = ss_n40c_1v89 ss_105c_1v71 ff_105c_1v71 ff_n40c_1v89 ss_n40c_1v71_rc_low ff_105c_1v89_rc_high
 CROSSING_BENCHES = bias comparator frontend noise wake
 CONVERT_CROSSINGS = ss_105c_1v71 ff_105c_1v71
+# VDDA and VDDD apart, each way, at the fast and slow extremes
+SPLIT_CROSSINGS = ff_105c_a1v89_d1v71 ff_105c_a1v71_d1v89 ss_n40c_a1v89_d1v71 ss_n40c_a1v71_d1v89
+SPLIT_BENCHES = wake comparator convert
 CROSSING_JOBS ?= 6
 
 crossings: venv cosim layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done; \
-	  for corner in $(CONVERT_CROSSINGS); do echo convert $$corner; done; } | \
+	  for corner in $(CONVERT_CROSSINGS); do echo convert $$corner; done; \
+	  for corner in $(SPLIT_CROSSINGS); do for bench in $(SPLIT_BENCHES); do echo $$bench $$corner; done; done; } | \
 	xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
 	  --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
 	python3 -m majra.crossings build/crossings/*.log > build/crossings/table.rst; status=$$?; \
