@@ -227,3 +227,40 @@ The offset bisection had little room left in the mismatch samples
    bisection spanned plus and minus 12 mV, so a sample of about 1.5 sigma would
    have stopped the bench. The span is now plus and minus 24 mV in nine trials,
    with the same resolution of 0.094 mV.
+
+Power-down current from VDDA doubled with VDDD below it
+   PD reached the bias's power-down inverter and the foot switch of its
+   start-up from a buffer on VDDD, and both were plain PMOS on VDDA. At fast
+   with VDDA at 1.89 V and VDDD at 1.71 V their gates sat 0.18 V below their
+   sources, and the power-down current from VDDA rose from 0.42 to 0.90 uA.
+   In a trial of the bias and preamplifier alone, a level shifter on PD left
+   66 nA and hvt devices in the same places 12 nA, so both PMOS are hvt.
+
+The latch reset leaked while the latch held its decision
+   The latch clock comes from a buffer on VDDD, and with VDDA 0.18 V above
+   it the four plain PMOS reset devices stayed slightly on while the clock
+   was high, 1.7 uA at fast against 0.28 uA with the supplies tied. A level
+   shifter on the clock added 0.18 ns at slow and left 0.11 ns of the
+   convert bench's fine-step window, so the reset devices are hvt (0.12 uA)
+   and the clock keeps its buffer.
+
+The comparator's output buffer leaked with VDDA below VDDD
+   The kit buffer on VDDD that took the latch's output leaked about 10 nA at
+   fast from a high input at VDDA, with VDDA at 1.71 V and VDDD at 1.89 V.
+   COMP and the dummy load beside it now pass through level shifters, which
+   draw 1.3 nA together there.
+
+The wake row saw a dead bias only as two wrong codes apart
+   The wake bench compared the first conversion after power-down with the
+   next one, 2 us later. With the start-up's foot switch on the wrong
+   polarity the bias stays off for 19 us to more than a millisecond, and the
+   row read 24 to 33 LSB, the difference of two wrong codes, where each was
+   about 310 LSB off. It would read 0 for a fault that shifts both codes
+   alike. The bench now compares the wake conversion with a conversion of
+   the same input made before power-down.
+
+The split power-down row ran again at every crossing
+   A row on the wake bench with VDDD held at 1.71 V made each crossing run
+   the wake deck a second time, with VDDD forced over the split corners' own
+   value. The row reads its own bench, wake_split, which runs the same deck
+   at the fast corner alone.
