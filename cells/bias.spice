@@ -27,7 +27,7 @@ xp5 IOUT pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.5
 * nodes at VDDA in power-down.
 xs1a pull VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, half of a stack
 xs1b stack VSSA pull VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=20 in one device has a broken ss model
-xs1c kick PD stack VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.5 and hvt, off with PD at VDDD below VDDA
+xs1c kick PD stack VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt, off with PD at VDDD below VDDA; the ss model leaks 27 nA at l=0.5
 xs2 kick RETURN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xn1, outpulls the pull-up
 xs3 pg kick VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small kick into pg
 xs4 kick PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum clamp
