@@ -267,8 +267,9 @@ The split power-down row ran again at every crossing
 
 The bias's start-up switch leaked at slow once it was hvt
    With the foot switch of the start-up an hvt device of 0.42 by 0.5 um, the
-   power-down current from VDDA at slow rose from 0.15 to 27 nA, and to
-   190 nA at ss and -40 C with VDDA at 1.89 V and VDDD at 1.71 V, with no
-   voltage across its gate. The kit's ss model gives that one size the
-   leakage, and hvt devices of 0.15 or 1 um length leak 0.43 nA there. The
-   switch is 1 um long, in series with the 20 um of the pull-up.
+   power-down current from VDDA at slow rose from 0.15 to 27 nA with no
+   voltage across its gate, and to 190 nA at ss and -40 C with VDDA at 1.89 V
+   and VDDD at 1.71 V. The kit's ss model gives that one size the leakage,
+   and hvt devices of 0.15 or 1 um length leave the bias and preamplifier at
+   0.43 nA there. The switch is 1 um long, in series with the 20 um of the
+   pull-up.
