@@ -253,11 +253,12 @@ The comparator's output buffer leaked with VDDA below VDDD
 The wake row saw a dead bias only as two wrong codes apart
    The wake bench compared the first conversion after power-down with the
    next one, 2 us later. With the start-up's foot switch on the wrong
-   polarity the bias stays off for 19 us to more than a millisecond, and the
-   row read 24 to 33 LSB, the difference of two wrong codes, where each was
-   about 310 LSB off. It would read 0 for a fault that shifts both codes
-   alike. The bench now compares the wake conversion with a conversion of
-   the same input made before power-down.
+   polarity the bias stays off for 0.85 ms at typical and longer at slow and
+   fast, and the row read 28 to 151 LSB, the difference of two wrong codes,
+   where the wake code was 264 to 315 LSB from the right one. It would read
+   0 for a fault that moves both codes alike. The bench now compares the
+   wake conversion with a conversion of the same input made before
+   power-down.
 
 The split power-down row ran again at every crossing
    A row on the wake bench with VDDD held at 1.71 V made each crossing run
