@@ -17,4 +17,4 @@ aisolated [SAMPLE CAL_SAMPLE LATCH_EN D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12]
 + out_of_isolation
 .ends power_gating
 
-.model out_of_isolation dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.05n t_fall=0.05n
+.model out_of_isolation dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.05n t_fall=0.05n

@@ -70,7 +70,7 @@ def conversions_deck():
     inputs = np.linspace(-1.5, 1.5, 12)
     return conversion_run.deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice",
                                [Path("/root/cells/majra_core.spice"), Path("/root/benches/power_gating_cosim.spice")],
-                               Path("/root"), 1.8, 1.8, 0.9, inputs, [448.75] + [1.0] * 11)
+                               Path("/root"), 1.8, 1.8, 0.9, inputs, [448.75] + [1.0] * 11, 1.8)
 
 
 def test_conversions_deck_runs_the_image_with_its_always_on_cells_and_measures_every_decision():
@@ -101,7 +101,7 @@ def test_weight_deck_draws_the_core_first_and_drives_its_isolated_inputs_through
     from pathlib import Path
     from majra import weight_run
     deck = weight_run.deck("/run/header.spice", "/run/cells.spice", "/run/kit.spice",
-                           [Path("/root/cells/majra_core.spice"), Path("/root/benches/power_gating_cosim.spice")], 1.8, 1.8, 0.9)
+                           [Path("/root/cells/majra_core.spice"), Path("/root/benches/power_gating_cosim.spice")], 1.8, 1.8, 0.9, 1.8)
     joined = deck.replace("\n+ ", " ").split("\n")
     devices = [line for line in joined if line.startswith("x")]
     assert devices[0].startswith("xcore ") and devices[0].split()[14:29] == ["sample_d", "cal_d", "latch_d"] + \
