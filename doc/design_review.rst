@@ -213,3 +213,94 @@ the design and a test or run that covers it.
        VDDD, half of it the running clock toggling the synchroniser, and the
        total still holds the 2 uA limit.
      - Row ``powerdown_current``
+
+Third review
+------------
+
+The landed converter was read again as a designer reads it, with short decks
+of its switches and bias at fast, and the search was studied in numpy with the
+project's own search and SAR functions. The plan's next steps (the calibration
+dither, the 1 MS/s mode, the drawn comparator and the sign-off's time) were
+reviewed from the requirements and the plan alone. Findings R4 to R10 belong to
+work that is not built yet and stay open until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - The bootstrapped switch's gate-off cascode was a thin-oxide device: 3.7 V
+       from bulk to drain while tracking and 2.6 V from drain to source for
+       60 ps as SAMPLE fell, at fast.
+     - high
+     - Thick-oxide cascode, boost and lift devices in both switches,
+       thick-oxide DAC drivers, a ramped first charge of the gate. The
+       switch's top-plate device still holds 2.00 V from bulk and gate at the
+       first trial of an input a tenth beyond full scale (1.90 V at full
+       scale), because that trial lifts the top plate 0.1 V past the input.
+     - Row ``device_stress`` (front-end bench, every corner), open in
+       ``signoff/pending`` at 2.00 V with its attempts
+   * - R2
+     - VDDA and VDDD were never run apart. PD from a VDDD buffer reached
+       standard-threshold PMOS on VDDA and cost 0.49 uA in power-down with
+       VDDA at 1.89 V and VDDD at 1.71 V.
+     - medium
+     - The PMOS that PD and LATCH_EN reach on VDDA (the bias's inverter and
+       start-up switch, the latch's reset) are hvt. SAMPLE and CAL_SAMPLE reach
+       the switches through kit level shifters onto VDDA, and COMP returns to
+       VDDD through one.
+     - Row ``powerdown_split`` (fast, VDDA 1.89 V, VDDD 1.71 V); the four
+       split crossings of ``make crossings``
+   * - R3
+     - The wake row compared the wake conversion with one 2 us later, so a
+       lasting fault read 0 LSB.
+     - medium
+     - The wake code is judged against a conversion of the same input before
+       power-down.
+     - Row ``wake`` (every corner); the planted fault ``bias_kick_on_pdb``
+   * - R4
+     - Calibration mode was never converted on transistors.
+     - medium
+     - DAC-generated levels converted in the convert bench's transient.
+     - Open
+   * - R5
+     - The search stops up to 0.47 LSB short of its optimum and leaves codes
+       missing.
+     - medium
+     - Sweeps to the optimum on the quarter-LSB grid, and a dither (R6).
+     - Open
+   * - R6
+     - One dither bit on a one-unit capacitor, or known half-unit steps, leave
+       the search biased.
+     - high
+     - Two or three pseudo-random bits on capacitors of about half and a
+       quarter of a unit.
+     - Open
+   * - R7
+     - VALID would last half a CLK period in the 1 MS/s mode.
+     - high
+     - CODE, DECISIONS and VALID retimed to CLK's rising edge in FAST.
+     - Open (``fast_mode`` in ``signoff/pending``)
+   * - R8
+     - The sign-off could not meet its time budget, with the flow starting
+       last.
+     - medium
+     - The flow starts first, the always-on cells run in Icarus in the convert
+       and model decks, the latch's fine steps are narrowed to measured
+       windows.
+     - The README's cost figures from the clean-clone CI run
+   * - R9
+     - The 1 MS/s current was misadded (about 120 uA, not 80).
+     - medium
+     - Budget restated in the plan.
+     - Open (``fast_mode``)
+   * - R10
+     - A wake counted in fast pulses would sample before the bias settles.
+     - medium
+     - The wake counts 13 pulses in FAST.
+     - Open (``fast_mode``)
