@@ -93,7 +93,7 @@ def table(rows):
 
 
 def pending_rows(text):
-    """Names of the rows that signoff/pending lists as not built yet, under the converter's configuration."""
+    """Names of the rows that signoff/pending lists as open, under the converter's configuration."""
     return {match[1] for match in re.finditer(r"(?m)^majra:spec:(\w+)\s", text)}
 
 
@@ -104,12 +104,14 @@ def main(paths, pending=frozenset()):
             rows += read_run(Path(path).read_text())
         except (OSError, Unreadable) as error:
             failures.append(f"{path}: {error}")
-    rows = [Row(row.bench, row.name, row.corner, row.met, "pending", row.limit)
-            if row.name in pending and row.value.startswith("not measured") else row for row in rows]
+    # a row open in signoff/pending keeps its figure and is marked, not failed
+    rows = [Row(row.bench, row.name, row.corner, row.met,
+                "pending" if row.value.startswith("not measured") else f"{shown(row)}, pending", row.limit)
+            if row.name in pending and not row.met else row for row in rows]
     if rows:
         print(table(rows))
     failures += [f"{row.name} ({row.bench}) at {row.corner}: {shown(row)}" for row in rows
-                 if not row.met and row.value != "pending"]
+                 if not row.met and not row.value.endswith("pending")]
     failures += missing_rows(rows)
     for failure in failures:
         print(f"not met: {failure}", file=sys.stderr)

@@ -123,3 +123,11 @@ def test_a_row_missing_from_one_corner_fails(tmp_path, capsys):
     assert "stability (bias) at ff_105c_1v71: missing from its log" in capsys.readouterr().err
     hot.write_text(BIAS_HOT.replace("950.2 ns (at most 600)", "95.2 ns (at most 600)").replace("missed", "met"))
     assert main([str(cold), str(hot)]) == 0
+
+
+def test_a_missed_row_open_in_pending_keeps_its_figure_and_does_not_fail(tmp_path, capsys):
+    path = tmp_path / "hot.log"
+    path.write_text(BIAS_HOT)
+    assert main([path], pending={"startup"}) == 0
+    assert "950 (missed), pending" in capsys.readouterr().out
+    assert main([path]) == 1
