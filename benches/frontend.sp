@@ -9,7 +9,8 @@ majra front end: bootstrap and cal switches, dac array and drivers, both sides
 
 * supplies
 vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+.param vddd = {vdd}
+vvddd vddd 0 {vddd}
 vvref vref_source 0 {vref}
 rref vref_source vref_wire 1
 lref vref_wire vref 2n
@@ -33,24 +34,24 @@ rsn srcn vinn 100
 * logic edges into kit cells
 * sample is high for a settling track, three 375 ns tracks, one for the charge measurement, one back to VCM
 * and two over range
-vsample sample_source 0 pwl(0 {vdd} 400n {vdd} 401n 0 525n 0 526n {vdd} 900n {vdd} 901n 0
-+ 2600n 0 2601n {vdd} 2975n {vdd} 2976n 0 3100n 0 3101n {vdd} 3475n {vdd} 3476n 0 4600n 0 4601n {vdd} 4975n {vdd} 4976n 0
-+ 5100n 0 5101n {vdd} 5475n {vdd} 5476n 0 5600n 0 5601n {vdd} 5975n {vdd} 5976n 0 6600n 0 6601n {vdd} 6975n {vdd} 6976n 0)
-vcal cal_source 0 pwl(0 0 4300n 0 4301n {vdd} 4500n {vdd} 4501n 0)
+vsample sample_source 0 pwl(0 {vddd} 400n {vddd} 401n 0 525n 0 526n {vddd} 900n {vddd} 901n 0
++ 2600n 0 2601n {vddd} 2975n {vddd} 2976n 0 3100n 0 3101n {vddd} 3475n {vddd} 3476n 0 4600n 0 4601n {vddd} 4975n {vddd} 4976n 0
++ 5100n 0 5101n {vddd} 5475n {vddd} 5476n 0 5600n 0 5601n {vddd} 5975n {vddd} 5976n 0 6600n 0 6601n {vddd} 6975n {vddd} 6976n 0)
+vcal cal_source 0 pwl(0 0 4300n 0 4301n {vddd} 4500n {vddd} 4501n 0)
 rsample sample_source sample_in 50
 rcal cal_source cal_in 50
-xsample_buf sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-xcal_buf cal_in 0 0 vddd vddd cal_sample sky130_fd_sc_hd__buf_2
+xsample_shift sample_in 0 vdda vddd vdda sample sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4
+xcal_shift cal_in 0 vdda vddd vdda cal_sample sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
 
 * dac code
 * mid code (568 57 18 3 2), first trial at 962.5 ns, mid again at 2440 ns, msb off and on at 3537.5 and
 * 3787.5 ns, all off and back at 4037.5 and 4237.5 ns, all off at 4700 ns while tracking, mid code again at
 * 5150 ns while tracking, first trials at 6037.5 and 7037.5 ns and mid code at 6537.5 ns, before the next
 * track as the logic does it
-vmsb msb_source 0 pwl(0 {vdd} 3537n {vdd} 3538n 0 3787n 0 3788n {vdd} 4037n {vdd} 4038n 0 4237n 0 4238n {vdd}
-+ 4700n {vdd} 4701n 0 5150n 0 5151n {vdd})
-vmid mid_source 0 pwl(0 {vdd} 962n {vdd} 963n 0 2440n 0 2441n {vdd} 4037n {vdd} 4038n 0 4237n 0 4238n {vdd}
-+ 4700n {vdd} 4701n 0 5150n 0 5151n {vdd} 6037n {vdd} 6038n 0 6537n 0 6538n {vdd} 7037n {vdd} 7038n 0)
+vmsb msb_source 0 pwl(0 {vddd} 3537n {vddd} 3538n 0 3787n 0 3788n {vddd} 4037n {vddd} 4038n 0 4237n 0 4238n {vddd}
++ 4700n {vddd} 4701n 0 5150n 0 5151n {vddd})
+vmid mid_source 0 pwl(0 {vddd} 962n {vddd} 963n 0 2440n 0 2441n {vddd} 4037n {vddd} 4038n 0 4237n 0 4238n {vddd}
++ 4700n {vddd} 4701n 0 5150n 0 5151n {vddd} 6037n {vddd} 6038n 0 6537n 0 6538n {vddd} 7037n {vddd} 7038n 0)
 vlow low_source 0 0
 rd1 msb_source d1 50
 rd5 mid_source d5 50

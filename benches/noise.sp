@@ -8,8 +8,9 @@ preamp noise, an estimate
 * and ngspice has no periodic noise, so the latch's own noise is left out and
 * this stands for the comparator's input-referred noise.
 
+.param vddd = {vdd}
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vpd pd 0 0
 
 * inputs at the common mode, latch held in reset
@@ -25,8 +26,8 @@ xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 xbias ibias pd vdda 0 bias
 xpre inp inn prep pren ibias vdda 0 preamp
 xlatch prep pren clk outp outn vdda 0 strongarm
-xloadp outp 0 0 vddd vddd bufp sky130_fd_sc_hd__buf_1
-xloadn outn 0 0 vddd vddd bufn sky130_fd_sc_hd__buf_1
+xloadp outp 0 vddd vdda vddd bufp sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+xloadn outn 0 vddd vdda vddd bufn sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 
 * sparse solver, because klu breaks .noise
 .options sparse
