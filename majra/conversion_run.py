@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .stimulus import deck_start, pwl, timestep_grid
+from .stimulus import SOLVER_OPTIONS, deck_start, pwl, timestep_grid, transient
 
 COSIM = "build/majra_cosim_aon.vvp"
 HARNESS = "benches/logic_aon_harness.spice"
@@ -51,7 +51,7 @@ def deck(header, netlist, kit, core, root, vdd, vref, vcm, inputs, coefficients,
              "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample cal_sample latch_en",
              "+ dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp majra_core", "",
              ".save v(xcore.sample_i) v(xcore.latch_a) v(xcore.xlatch.setp) v(xcore.xlatch.setn) i(vvdda) i(vvddd) i(vvref)",
-             ".control", "esave none", f"tran {STEP:g} {stop:.6g}"]
+             SOLVER_OPTIONS, ".control", "esave none", transient(STEP, stop)]
     for index in range(len(inputs)):
         lines += [f"meas tran sample_rise{index} when v(xcore.sample_i)={vddd / 2} rise={index + 1}",
                   f"meas tran sample_fall{index} when v(xcore.sample_i)={vddd / 2} fall={index + 1}"]

@@ -7,7 +7,7 @@ CORNERS = ["tt", "slow", "fast"]
 SOURCES = {
     "convert": "transistors, array extracted",
     "wake": "transistors, array extracted",
-    "wake_split": "transistors, array extracted",
+    "powerdown_split": "transistors, array extracted",
     "frontend": "transistors, array extracted",
     "model": "model, figures from transistors",
     "bias": "schematic",

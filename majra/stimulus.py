@@ -2,6 +2,11 @@ import os
 from pathlib import Path
 
 EDGE = 1e-9
+# Between the events that set breakpoints the step may grow to 10 ns, and device bypass skips the
+# devices whose terminals have not moved. Side by side with 2 ns and no bypass, neither changed a
+# code or a decision of the convert bench at tt, nor the weight deck's offset.
+MAX_STEP = 10e-9
+SOLVER_OPTIONS = ".options bypass=1"
 # the core with its always-on cells' logic in the deck's d_cosim, which the convert and model decks use
 CORE = ["cells/majra_core.spice", "benches/power_gating_cosim.spice"]
 
@@ -19,6 +24,11 @@ def corner_vddd(environ=os.environ):
 def deck_start(title, *includes, vddd):
     """A deck's title line and its includes, then the bench's supplies with VDDD at vddd volts."""
     return [title, *(f'.include "{path}"' for path in includes), "", f".param vddd = {vddd:.6g}", *SUPPLIES]
+
+
+def transient(step, stop):
+    """A control-section tran command with the converter decks' largest step."""
+    return f"tran {step:g} {stop:.6g} 0 {MAX_STEP:g}"
 
 
 def pwl(events, start):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .stimulus import deck_start, pwl, timestep_grid
+from .stimulus import SOLVER_OPTIONS, deck_start, pwl, timestep_grid, transient
 from .weights import MID
 
 PERIOD = 125e-9
@@ -10,7 +10,7 @@ STEP = 2e-9
 TRACK = (100e-9, 350e-9)
 LATCH_EDGES = (400e-9, 525e-9)
 # The second decision is held from about 527 ns, so each trial stops soon after it. The steps of a
-# trial up to there are the same for any stop, because the largest step stays the 2 ns asked for.
+# trial up to there are the same for any stop, because the largest step is given, not taken from it.
 DECIDED = 560e-9
 OFFSET_STOP = 570e-9
 OFFSET_SPAN = 24e-3
@@ -56,10 +56,10 @@ def deck(header, netlist, kit, core, vdd, vref, vcm, vddd):
     # the conversions' deck, and both runs of a sample draw the same core.
     lines += ["", "xcore inp inn vcm vref vdda 0 vddd 0 vddl clk rst_n pd released sample_d cal_d latch_d",
               "+ " + " ".join(f"d{k + 1}_d" for k in range(len(MID))) + " comp majra_core",
-              "", ".save v(xcore.topp) v(xcore.topn) v(comp)", ".control"]
+              "", ".save v(xcore.topp) v(xcore.topn) v(comp)", SOLVER_OPTIONS, ".control"]
 
     stop = slots()[-1] + SLOT + 20e-9
-    lines += ["esave none", f"tran {STEP:g} {stop:.6g}"]
+    lines += ["esave none", transient(STEP, stop)]
     for k, slot in enumerate(slots()):
         for label, time in (("low", slot + SETTLE), ("high", slot + 100e-9 + SETTLE)):
             for side in ("p", "n"):
@@ -71,7 +71,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm, vddd):
               f"if decided > {vddd / 2:.6g}", "  set offset_high = $trial", "else", "  set offset_low = $trial", "end",
               "let trial = ($offset_low + $offset_high) / 2", "set trial = $&trial"]
     lines += [f"set offset_low = {-OFFSET_SPAN:g}", f"set offset_high = {OFFSET_SPAN:g}", "set trial = 0", *decide,
-              f"repeat {TRIALS - 1}", "alterparam offset_trial = $trial", "reset", f"tran {STEP:g} {OFFSET_STOP:.6g}", *decide, "end",
+              f"repeat {TRIALS - 1}", "alterparam offset_trial = $trial", "reset", transient(STEP, OFFSET_STOP), *decide, "end",
               "let offset_low = $offset_low", "let offset_high = $offset_high",
               "print offset_low", "print offset_high", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
