@@ -16,11 +16,16 @@ OFFSET_STOP = 570e-9
 OFFSET_SPAN = 24e-3
 TRIALS = 9
 
-# steps: top plates tied to VCM, then each bit raised from the tracking code alone
+# steps: top plates tied to VCM, then each bit lowered and raised from the tracking code alone, and
+# returned to it as the next bit is lowered
 CAL = (700e-9, 1000e-9)
 FIRST_SLOT = 1100e-9
-SLOT = 300e-9
+SLOT = 200e-9
 SETTLE = 95e-9
+# The latch's edge came 0.70 to 0.81 ns after each latch pulse's edge, and its decision of the first
+# trial 1.0 to 1.6 ns after it, at fast, typical and slow. The fine steps start before the edge and
+# leave a trial near the offset, which decides more slowly, 0.8 ns more.
+LATCH_STEPS = (0.6e-9, 2.4e-9)
 
 
 def slots():
@@ -45,7 +50,7 @@ def deck(header, netlist, kit, core, vdd, vref, vcm, vddd):
         events = [(slot, 0), (slot + 100e-9, vddd), (slot + 200e-9, mid)]
         lines.append(f"vd{k + 1} d{k + 1} 0 pwl({pwl(events, mid)})")
 
-    lines += timestep_grid(LATCH_EDGES)
+    lines += timestep_grid(LATCH_EDGES, LATCH_STEPS)
 
     # into the core's isolated digital inputs with the isolation cells' delay at tt
     controls = ["sample", "cal", "latch"] + [f"d{k + 1}" for k in range(len(MID))]
