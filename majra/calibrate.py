@@ -15,15 +15,16 @@ WORST_RMS = 4.0
 class Calibration:
     """Coefficients in output LSBs on the quarter-LSB grid, MSB first.
 
-    sweeps counts the 64-candidate sweeps, at most eight, and leaves out the last quarter-LSB sweep.
-    converged is False when the eighth sweep still moved a coefficient. grid_index holds each
-    coefficient's pick in the last 64-candidate sweep (0 and 63 are the window's edges), and rms is
-    the error left on the levels in output LSBs.
+    sweeps counts the 64-candidate sweeps, at most eight, and converged is False when the eighth
+    still moved a coefficient. steps counts the quarter-LSB moves that followed them. grid_index
+    holds each coefficient's pick in the last 64-candidate sweep (0 and 63 are the window's edges),
+    and rms is the error left on the levels in output LSBs.
     """
 
     coefficients: list
     sweeps: int
     converged: bool
+    steps: int
     grid_index: list
     rms: float
 
@@ -90,17 +91,7 @@ def search(levels, decisions, design):
             converged = True
             break
 
-    # Quarter-LSB steps are judged at the design sum, because a step taken on one coefficient
-    # alone otherwise wins by shrinking the set, and the MSB then drifts by several steps.
-    for k in range(design.size):
-        residue = differences @ coefficients - differences[:, k] * coefficients[k]
-        others = coefficients.sum() - coefficients[k]
-        while True:
-            steps = coefficients[k] + RESOLUTION * np.array([-1.0, 0.0, 1.0])
-            pick = best(errors_at_sum(residue, differences[:, k], steps, others, total), steps, coefficients[k])
-            if pick == 1:
-                break
-            coefficients[k] = steps[pick]
+    coefficients, steps = descend(differences, coefficients, total)
 
     # stored grid
     coefficients *= total / coefficients.sum()
@@ -109,4 +100,45 @@ def search(levels, decisions, design):
     rms = float(np.sqrt((differences @ coefficients).var()))
     if not rms <= WORST_RMS:
         raise ValueError(f"the levels are reproduced only to {rms:.3g} LSB rms, so the decisions do not follow them")
-    return Calibration([float(value) for value in coefficients], sweeps, converged, [int(index) for index in chosen], rms)
+    return Calibration([float(value) for value in coefficients], sweeps, converged, steps, [int(index) for index in chosen],
+                       rms)
+
+
+def moves(count):
+    """Quarter-LSB moves of one coefficient, and of two at once in opposite directions."""
+    found = []
+    for k in range(count):
+        for sign in (-1.0, 1.0):
+            move = np.zeros(count)
+            move[k] = sign * RESOLUTION
+            found.append(move)
+    for up in range(count):
+        for down in range(count):
+            if up != down:
+                move = np.zeros(count)
+                move[up], move[down] = RESOLUTION, -RESOLUTION
+                found.append(move)
+    return np.array(found)
+
+
+def descend(differences, coefficients, total, limit=1000):
+    """The best quarter-LSB move while one lowers the error, and the number of moves taken.
+
+    Errors are judged at the design sum, because a step of one coefficient alone otherwise wins
+    by shrinking the set. The MSB's column is tied to the lower ones, so the least error often
+    lies along a move of two coefficients that keeps their sum, which no single step finds.
+    """
+    coefficients = np.asarray(coefficients, dtype=float).copy()
+    candidates = moves(coefficients.size)
+
+    def errors(sets):
+        return (differences @ sets.T).var(axis=0) * (total / sets.sum(axis=1)) ** 2
+
+    for taken in range(limit):
+        trial = coefficients + candidates
+        found = errors(trial)
+        pick = int(np.argmin(found))
+        if not found[pick] < errors(coefficients[None, :])[0]:
+            return coefficients, taken
+        coefficients = trial[pick]
+    raise ValueError(f"the quarter-LSB moves had not ended after {limit}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from majra.calibrate import CANDIDATES, MAX_SWEEPS, best, search
+from majra.calibrate import CANDIDATES, MAX_SWEEPS, RESOLUTION, best, descend, search
 from majra.sar import decide
 from majra.weights import MID, WEIGHTS, design_coefficients
 
@@ -56,6 +56,29 @@ def test_pattern_without_noise(d, offset):
     levels, decisions, true = record(d, offset=offset)
     found = search(levels, decisions, DESIGN)
     assert np.max(np.abs(np.array(found.coefficients) - true)) <= 0.25
+
+
+def test_a_move_of_two_coefficients_reaches_the_least_error():
+    # two nearly equal columns, as the MSB's is with the sum of the lower ones, and a third that
+    # cancels the estimate at the true set, so that its error is zero there and nowhere else
+    generator = np.random.default_rng(5)
+    first = generator.integers(0, 2, 400).astype(float)
+    second = np.where(generator.random(400) < 0.05, 1 - first, first)
+    true = np.array([100.0, 60.0, 20.0])
+    third = -(true[0] * first + true[1] * second) / true[2]
+    differences = np.column_stack([first, second, third])
+    for shift in ([-1.0, 1.0, 0.0], [1.0, -1.0, 0.0]):
+        found, taken = descend(differences, true + RESOLUTION * np.array(shift), true.sum())
+        assert np.array_equal(found, true) and taken == 1
+
+
+def test_a_coefficient_two_steps_off_is_brought_back():
+    generator = np.random.default_rng(6)
+    differences = generator.integers(0, 2, (300, 3)).astype(float)
+    differences[:, 2] = -(100.0 * differences[:, 0] + 60.0 * differences[:, 1]) / 20.0
+    true = np.array([100.0, 60.0, 20.0])
+    found, taken = descend(differences, true + np.array([0.0, 0.0, 2 * RESOLUTION]), true.sum())
+    assert np.array_equal(found, true) and taken >= 2
 
 
 def test_result_is_on_the_quarter_grid():
