@@ -385,3 +385,23 @@ The bias's start-up switch leaked at slow once it was hvt
    and hvt devices of 0.15 or 1 um length leave the bias and preamplifier at
    0.43 nA there. The switch is 1 um long, in series with the 20 um of the
    pull-up.
+
+The wake deck took fine steps through power-down
+   The five pulse sources that place breakpoints where the comparator decides
+   ran at every rising clock edge, through the 4 us of power-down and the wake
+   count, and each breakpoint restarts ngspice's step at a tenth of the gap.
+   With the largest step at 2 ns the deck took 17,600 time points and 59,500
+   iterations at typical. The breakpoints now come only at the decisions of its
+   three conversions (pulses with a count), and the step may grow to 10 ns
+   between events: 9,800 time points and 43,300 iterations, with the same
+   codes and the power-down current 0.7% apart.
+
+The model's ENOB at fast fell to 9.48 bit
+   The search's last quarter-LSB stage stepped one coefficient at a time, and
+   at fast it stopped a quarter LSB off at coefficients 2 and 3 in opposite
+   directions, where the MSB's column is tied to the lower ones. On that
+   record the true weights' ratios leave 0.129 LSB squared of error, the search
+   0.142, so the search had not reached the least error of its own criterion.
+   The stage now takes the best quarter-LSB move of one coefficient, or of two
+   at once in opposite directions, until none lowers the error. Replayed on the
+   same records, the ENOB is 9.59, 9.54 and 9.57 bit at typical, slow and fast.
