@@ -25,5 +25,5 @@ export HOLD_SLACK_MARGIN = 0.1
 export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \
 	sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
 
-export NUM_CORES = 2
+export NUM_CORES = 4
 export OR_SEED = 1

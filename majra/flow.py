@@ -19,7 +19,7 @@ LOGS = "logs/sky130hd/majra_logic/base"
 REPORTS = "reports/sky130hd/majra_logic/base"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 RC_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
-NUM_CORES = 2
+NUM_CORES = 4
 
 # Each corner of the flow is timed at both ends of the temperature range, one view loaded at a
 # time, the slow one with the largest RC and the fast one with the smallest. The kit's hottest
