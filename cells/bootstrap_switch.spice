@@ -112,6 +112,7 @@ xlevel_follow VDDA level floor VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as
 xlevel_sink floor level VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the reference current
 xfloor_low floor below VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a low input's floor at ground
 xfloor_cap floor VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF against hold's kick as SAMPLE rises
+xwell floor VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=28 $ xmain_out's p-well in its deep n-well, about 13 by 3 um
 
 * floor reset
 * floor is grounded from hold rising until later falls, which is after the clamp has closed, so the gate's

@@ -351,8 +351,10 @@ The raised floor's reference leaked through its off switch
 The kit's p-well to deep n-well diode moved floor
    With sky130_fd_pr__model__parasitic__diode_pw2dn on floor, floor settled
    80 mV low at fast and 50 mV high at typical, although the diode's DC current
-   is zero and its capacitance 14 to 17 fF. The junction is left out of the
-   netlist. Floor's own capacitor is 100 fF.
+   is zero and its capacitance 14 to 17 fF. The junction is part of the drawn
+   device, so it stays in the cell, and the front-end bench with it read
+   1.943 V at typical and 1.946 V at fast, with a hold droop of 0.091 LSB at
+   fast.
 
 The middle clamp's fall rang below ground
    As SAMPLE rose at fast, the clamp node fell through ground to -61 mV, and
