@@ -17,6 +17,8 @@ LAYOUT_FACTOR = 2.0
 # metal 3, so it adds no area
 MIM_SPACING = 1.2
 STACKED = "sky130_fd_pr__cap_mim_m3_2"
+# a parasitic junction is the well of a device drawn beside it
+PARASITIC = "sky130_fd_pr__model__parasitic__"
 
 
 def subcircuits(text):
@@ -35,7 +37,7 @@ def device_footprint(fields):
     model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
     if model is None:
         return None
-    if model == STACKED:
+    if model == STACKED or model.startswith(PARASITIC):
         return 0.0
     # the fixed-width poly resistors carry their width in the model's name
     fixed = re.search(r"_(\d+)p(\d+)$", model)

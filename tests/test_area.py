@@ -52,3 +52,8 @@ def test_liberty_areas_read_each_cell_and_refuse_none():
     assert liberty_areas(text) == {"sky130_fd_sc_hd__inv_1": 3.7536, "sky130_fd_sc_hd__buf_1": 3.7536}
     with pytest.raises(ValueError):
         liberty_areas("library (x) { }")
+
+
+def test_a_well_junction_adds_no_area():
+    fields = "xwell floor vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=28".split()
+    assert device_footprint(fields) == 0
