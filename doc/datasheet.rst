@@ -134,8 +134,12 @@ earlier ones fixed, and keeps the one of least mean-square error over the
 levels, with the mean error (the comparator offset) removed. Each sweep ends by
 scaling the set to the design sum, because the DAC is its own reference and the
 error does not change when every coefficient scales together. Sweeps repeat
-until nothing moves, eight at most, and a last sweep steps each coefficient by
-its stored resolution of 0.25 LSB. A record of 1024 levels, with levels beyond
+until nothing moves, eight at most. The search then takes quarter-LSB steps,
+the coefficients' stored resolution, judged at the design sum: at each step
+the one move that lowers the error most, of one coefficient up or down or of
+two at once in opposite directions, until no move lowers it. The MSB's column
+is tied to the lower ones, so the least error often lies along a move of two
+coefficients that no single step finds. A record of 1024 levels, with levels beyond
 90% of the range drawn again, converts in 2 ms. The coefficients are pins, so
 they survive power-down.
 
@@ -169,28 +173,27 @@ agreed exactly at every corner.
 
 Eight inputs cannot show code widths, so the model converts a slow ramp at
 each corner with its own calibration (``make histogram``, run at commit
-82ae7ad on 21 December 2026, 33,423 conversions a corner, 32.6 hits a code).
+5cf0ea2 on 21 December 2026, 33,423 conversions a corner, 32.6 hits a code).
 The model takes the weights, offset and noise of the same corner's block
 simulations.
 
 ============================= ========== ========== ==========
 Code density, calibrated      tt         slow       fast
 ============================= ========== ========== ==========
-Largest DNL                   1.00 LSB   1.00 LSB   1.00 LSB
-Largest INL                   0.76 LSB   0.88 LSB   0.72 LSB
-Missing codes                 5          8          4
+Largest DNL                   0.75 LSB   1.00 LSB   1.00 LSB
+Largest INL                   0.73 LSB   0.85 LSB   0.72 LSB
+Missing codes                 0          10         3
 ============================= ========== ========== ==========
 
 One unit of the DAC is 0.78 output LSB, so the codes are 0.78 or 1.56 LSB
 wide, and the DNL sits near -0.22 and +0.56 LSB by construction. The missing
-codes come from the search. Its coefficients differ from those of the
-simulated weights by a quarter LSB at decisions 1, 2, 9 and 10 at typical, and
-that widens a few transitions past one LSB. The same ramp summed with the
-coefficients of the simulated weights has no missing code (0.65 LSB largest
-DNL at typical). The search minimises the error over levels that the DAC
-generates on its own unit grid, where the comparator's noise (about 0.07 of a
-unit) is too small to break the ties between decision patterns of equal value,
-so its result is biased by up to a few tenths of an LSB.
+codes at slow and fast come from the search. Its coefficients differ from the
+simulated weights' ratios by a quarter LSB at a few decisions, which widens
+some transitions past one LSB. The search minimises the error over levels that
+the DAC generates on its own unit grid, where the comparator's noise (about
+0.07 of a unit) is too small to break the ties between decision patterns of
+equal value, so the least error of its record is itself biased by up to a few
+tenths of an LSB.
 
 .. image:: deviation.png
 

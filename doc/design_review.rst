@@ -272,8 +272,11 @@ work that is not built yet and stay open until it is.
      - The search stops up to 0.47 LSB short of its optimum and leaves codes
        missing.
      - medium
-     - Sweeps to the optimum on the quarter-LSB grid, and a dither (R6).
-     - Open
+     - Sweeps to the optimum on the quarter-LSB grid, and a dither (R6). The
+       quarter-LSB stage now moves one coefficient, or two at once in opposite
+       directions, until no move lowers the error; the dither is not built.
+     - In part: ``tests/test_calibrate.py`` and the model bench's ENOB; the
+       rows of missing codes and coefficient error are open
    * - R6
      - One dither bit on a one-unit capacitor, or known half-unit steps, leave
        the search biased.
@@ -290,9 +293,14 @@ work that is not built yet and stay open until it is.
      - The sign-off could not meet its time budget, with the flow starting
        last.
      - medium
-     - The flow starts first, the always-on cells run in Icarus in the convert
-       and model decks, the latch's fine steps are narrowed to measured
-       windows.
+     - The always-on cells run in Icarus in the convert and model decks, the
+       latch's fine steps are narrowed to measured windows, the converter
+       decks run with device bypass and steps of up to 10 ns between events,
+       the wake deck takes fine steps only at its decisions, and the split
+       power-down row has a deck of its own that stops after power-down.
+       signoff starts its runs in the order of the rows, so the flow is
+       started early by running half again as many simulations as cores,
+       which also gives each fault three cores.
      - The README's cost figures from the clean-clone CI run
    * - R9
      - The 1 MS/s current was misadded (about 120 uA, not 80).
