@@ -110,10 +110,6 @@ cgaten topn 0 15f
 + v(xswp.starve) v(xswp.sink) v(xswp.slow) v(xswp.late) v(xswp.plate_low) v(xswp.clamp_mid) v(xswp.clamp)
 .save v(xswn.hold) v(xswn.series) v(xswn.gate) v(xswn.pulldown) v(xswn.boost_bottom) v(xswn.lift) v(xswn.guard)
 + v(xswn.starve) v(xswn.sink) v(xswn.slow) v(xswn.late) v(xswn.plate_low) v(xswn.clamp_mid) v(xswn.clamp)
-.save v(xswp.floor) v(xswp.decide_top) v(xswp.decide_foot) v(xswp.below) v(xswp.raise) v(xswp.kept)
-+ v(xswp.level) v(xswp.level_top) v(xswp.later) v(xswp.window)
-.save v(xswn.floor) v(xswn.decide_top) v(xswn.decide_foot) v(xswn.below) v(xswn.raise) v(xswn.kept)
-+ v(xswn.level) v(xswn.level_top) v(xswn.later) v(xswn.window)
 .save v(xcalp.hold) v(xcalp.gate) v(xcalp.pulldown) v(xcalp.boost_bottom) v(xcalp.lift) v(xcalp.source) v(xcalp.sink)
 + v(xcalp.plate_low)
 .save v(xcaln.hold) v(xcaln.gate) v(xcaln.pulldown) v(xcaln.boost_bottom) v(xcaln.lift) v(xcaln.source) v(xcaln.sink)

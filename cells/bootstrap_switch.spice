@@ -4,18 +4,19 @@
 * hold rises over about 0.3 ns, so that lift rises while the gate falls and xgate_high lets go of the
 * floating capacitor early. With the gate pulled down at once, the pulldown drained the capacitor until its
 * bottom plate fell 0.6 V below ground.
-xinvp hold SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak pull-up, doubled for the floor reset's gate
+xinvp hold SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
 xinvn hold SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, so the gate's first charge starts at once
 xhold_load VSSA hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF against SAMPLE's kick
 
 * main switch
-* two devices in series with the middle held on floor while holding. A single device leaks about 2 nA at
-* ff and 105 C with the top plate 0.11 V below ground and VIN at 1.8 V, and the lower one here sees only
-* 0.11 V. Each stays at 12 um, inside the kit's widest bin, which leaks a tenth as much a micron at l = 0.15 um.
-* xmain_out sits in its own p-well on floor, in a deep n-well on VDDA. The p-well's 15 fF junction to the
-* deep n-well is left out, because the kit's model of it moved floor by up to 80 mV in a transient.
+* two devices in series with the middle grounded while holding. A single device leaks about 2 nA at ff and
+* 105 C with the top plate 0.11 V below ground and VIN at 1.8 V, and the lower one here sees only 0.11 V.
+* Each stays at 12 um, inside the kit's widest bin, which leaks a tenth as much a micron at l = 0.15 um.
+* xmain_out holds the top plate, which reaches 2.0 V at the first trial of an input a tenth beyond full
+* scale, so it sees that much from bulk and gate while holding. A thick-oxide device there has too little
+* overdrive from a VDDA boost, and its channel charge moved the sample by 4 mV.
 xmain_in VIN gate series VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 85 ohm each at 1.8 V in
-xmain_out series gate VOUT floor sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the upper one
+xmain_out series gate VOUT VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the upper one
 
 * delayed sample
 * late follows SAMPLE low after 2.5 to 5 ns and SAMPLE high after 2 to 3.5 ns, and plate_low is its complement.
@@ -40,8 +41,7 @@ xclamp_p1 clamp_mid SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xclamp_p2 clamp late clamp_mid VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor of SAMPLE and late
 xclamp_n1 clamp SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the clamp before the gate rises
 xclamp_n2 clamp late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of SAMPLE and late
-xclamp_load VSSA clamp VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF, so the clamp's fall does not ring below ground
-xclamp series clamp floor VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ takes the 20 fF middle node to floor in a few ns
+xclamp series clamp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the 20 fF middle node in a few ns
 
 * boost capacitor, top plate on the floating node
 xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF, so the gate keeps 94% of VDDA
@@ -59,7 +59,7 @@ xbottom_low boost_bottom plate_low VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 
 * to drain while tracking and 2.6 V from drain to source when xgate_low grounded its source.
 xcascode gate VDDA pulldown VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate below VIN plus 0.5 V 0.4 to 0.7 ns after SAMPLE falls
 * xgate_low's channel charge goes to the floating gate when SAMPLE rises, so it is no wider than needed
-xgate_low pulldown hold floor VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate 50 mV below floor at turn-on
+xgate_low pulldown hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate 50 mV below ground at turn-on
 
 * gate on
 * the gate first takes VDDA from the capacitor with the bottom plate grounded, then rises with the bottom
@@ -76,49 +76,4 @@ xlift_guard lift VSSA guard VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 
 xlift_start lift SAMPLE boost_bottom VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small node
 xlift_load VSSA lift VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF against SAMPLE's kick
 xlift_follow lift gate boost_bottom VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weaker than the pull-up
-
-* floor
-* the gate, the middle node and xmain_out's p-well rest on floor while holding. After an input above about
-* 0.9 V, floor sits 0.12 to 0.17 V up, so a top plate lifted to 2.0 V leaves xmain_out within 1.9 V. After a
-* lower input it is grounded, so a plate held below ground leaks no more than with a grounded gate.
-
-* input level
-* sensed while tracking and kept while holding. The nmos side waits for later, so that a low input's floor
-* stays grounded until hold has fallen after SAMPLE rises. An earlier flip let floor dip, and the gate fell
-* 60 mV below ground at fast. The pass pmos takes later too, so that SAMPLE carries no more load than before.
-xdecide_pc decide_top hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xdecide_p below VIN decide_top VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ thick oxide, as VIN goes 0.09 V past the rails
-xdecide_n below VIN decide_foot VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the same
-xdecide_nc decide_foot later VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xbelow_load VSSA below VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF against the pass devices' kick
-xraise_p raise below VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xraise_n raise below VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xraise_load VSSA raise VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF, so raise and kept switch without ringing
-xkeep_p kept raise VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, as it leaks 40 nA a micron at ff and 105 C
-xkeep_n kept raise VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xkept_load VSSA kept VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same
-xkeep_pass_n below hold kept VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xkeep_pass_p below later kept VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-
-* raised floor
-* floor is the difference of two gate-source voltages whose current densities differ 150 times, so it moves
-* only 0.05 V over the corners. The long devices are always on and only limit the current.
-xlevel_limit level_mid VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with the next, 80 to 160 nA
-xlevel_limit2 level_top VSSA level_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the other
-xlevel_switch level below level_top VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xlevel_off level below VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds level after a low input
-xlevel_ref level level VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reference gate-source voltage
-xlevel_follow VDDA level floor VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 times the sink's width over length
-xlevel_sink floor level VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the reference current
-xfloor_low floor below VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a low input's floor at ground
-xfloor_cap floor VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF against hold's kick as SAMPLE rises
-xwell floor VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=28 $ xmain_out's p-well in its deep n-well, about 13 by 3 um
-
-* floor reset
-* floor is grounded from hold rising until later falls, which is after the clamp has closed, so the gate's
-* charge and the middle node's go to ground and the follower only lifts them by floor's level
-xlater_p later plate_low VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xlater_n later plate_low VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-xfloor_window floor later window VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the gate's discharge
-xfloor_reset window hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the window device
 .ends bootstrap_switch

@@ -239,12 +239,12 @@ work that is not built yet and stay open until it is.
        60 ps as SAMPLE fell, at fast.
      - high
      - Thick-oxide cascode, boost and lift devices in both switches,
-       thick-oxide DAC drivers, a ramped first charge of the gate. The first
-       trial of an input a tenth beyond full scale lifts the top plate to
-       2.0 V, so the top-plate device's gate, p-well and middle node rest on a
-       floor raised 0.12 to 0.17 V after a high input, and the worst 1.8 V
-       device sees 1.946 V.
-     - Row ``device_stress`` (front-end bench, every corner)
+       thick-oxide DAC drivers, a ramped first charge of the gate. The
+       switch's top-plate device still holds 2.00 V from bulk and gate at the
+       first trial of an input a tenth beyond full scale (1.91 V at full
+       scale), because that trial lifts the top plate 0.1 V past the input.
+     - Row ``device_stress`` (front-end bench, every corner), open in
+       ``signoff/pending`` at 2.00 V with its four attempts
    * - R2
      - VDDA and VDDD were never run apart. PD from a VDDD buffer reached
        standard-threshold PMOS on VDDA and cost 0.49 uA in power-down with

@@ -291,75 +291,25 @@ A thick-oxide cal switch leaks into a top plate below ground
    so it is 8 um at l = 1 um, 1.65 kohm at fast. A 4 um device at l = 0.5 um,
    split in two fingers, leaked more than twice as much for the same ron.
 
-The top plate's own switch device held 2.0 V
+The top plate's own switch device holds 2.0 V
    At the first trial of an input a tenth beyond full scale the N top plate
-   reaches 2.0 V, and the thin device on it saw that from bulk and from its
+   reaches 2.0 V, and the thin device on it sees that from bulk and from its
    grounded gate. A thick-oxide device of 40 um there, on the substrate, had
    1.85 kohm at slow with 1.8 V in, and in its own p-well tied to the middle node
    it reached 322 ohm but moved the sample by 4 mV (1.16 LSB) and raised the
    hold droop to 0.5 LSB at fast. That 4 mV did not come from the p-well
-   stepping to ground with the clamp. With the clamp taken out of that switch
-   the sample moved just as far, because the middle node and its p-well fall by
-   up to 1.9 V during the turn-off itself, under the wide device's channel
-   charge.
-   The device stays thin, in its own p-well. Its gate, the middle node and the
-   p-well rest while holding on a node called floor, which sits 0.12 to 0.17 V
-   above ground after an input above about 0.9 V and at ground after a lower
-   one. A latch on VIN makes that choice while tracking, and a follower whose
-   gate-source voltage differs from a reference's by a fixed current density
-   ratio sets the raised level. The worst 1.8 V device now sees 1.946 V, at fast.
-
-A floor charged from the middle node stayed near ground
-   The first floor was left floating and took the middle node's charge as the
-   clamp closed. The turn-off pulls the middle node from 1.89 V to 0.76 V first,
-   so floor rose only 23 mV, and its level moved by up to 90 mV between netlists
-   that differed only by zero-volt ammeters. Floor is driven now.
-
-The floor's follower overshot and settled over 100 ns
-   With its drain on plate_low, the follower's gate took a 0.17 V kick as
-   plate_low rose, and floor overshot to 0.19 V and then fell only as fast as
-   the sink allowed. The follower's drain is on VDDA, and floor is grounded only
-   from hold rising until later falls, so the reset does not fight the follower
-   while tracking.
-
-The floor reset on hold moved a low input's sample
-   The reset device's gate slowed hold's rise, the gate fell later, and the
-   sample of an input at -0.09 V moved by up to 110 uV at slow. The pull-up of
-   hold's inverter is twice as wide, and the sample moves less than 30 uV.
-
-A flip of the input level at turn-on took the gate below ground
-   When an input crossed 0.9 V while holding, the latch flipped as soon as
-   SAMPLE rose and let go of floor while hold was still falling. Floor dipped,
-   and the gate fell 63 mV below ground, which put 1.953 V across xmain_in at
-   fast. The nmos side of the latch now waits for later, and floor carries a
-   100 fF capacitor.
-
-Latch nodes were kicked past the rails
-   The first keepers were clocked stacks, and their middle nodes floated and
-   were kicked up to 0.2 V past the rails by the clock edges, which put up to
-   2.07 V across a thin device. The keeper now drives its own node and reaches
-   the latch through a pass pair, and the latch's three nodes carry 8 fF loads,
-   without which they rang up to 0.11 V past the rails at fast.
-
-The raised floor's reference leaked through its off switch
-   After a low input, leakage through the off pmos switch held the reference
-   at 0.35 V, and the follower drew 140 nA at ff and 105 C. A small nmos
-   grounds the reference now. A 1 um keeper pmos leaked another 100 nA there,
-   so the keeper is minimum width. A switch holding a high input draws 0.28 uA
-   at fast and one holding a low input 0.03 uA.
-
-The kit's p-well to deep n-well diode moved floor
-   With sky130_fd_pr__model__parasitic__diode_pw2dn on floor, floor settled
-   80 mV low at fast and 50 mV high at typical, although the diode's DC current
-   is zero and its capacitance 14 to 17 fF. The junction is part of the drawn
-   device, so it stays in the cell, and the front-end bench with it read
-   1.943 V at typical and 1.946 V at fast, with a hold droop of 0.091 LSB at
-   fast.
-
-The middle clamp's fall rang below ground
-   As SAMPLE rose at fast, the clamp node fell through ground to -61 mV, and
-   xclamp_p2 saw 1.951 V from bulk to drain. An 8 fF load on the clamp node
-   keeps it above -40 mV.
+   stepping to ground with the clamp: with the clamp taken out the sample moved
+   as far, because the middle node and its p-well fall by up to 1.9 V during
+   the turn-off itself under the wide device's channel charge. A fourth design
+   kept the thin device in its own p-well and rested its gate, the p-well and
+   the middle node on a floor that a latch on VIN raised 0.12 to 0.17 V after
+   an input above about 0.9 V, with 26 more devices a switch and the p-well's
+   junction to its deep n-well in the netlist. It read 1.943, 1.939 and
+   1.946 V at typical, slow and fast, but at ss, -40 C and 1.89 V the held
+   plate moved (DAC settling 0.68 LSB, top-plate parasitic read as 686 fF, hold
+   droop 0.083 LSB), it drew 0.29 uA more from VDDA in power-down at fast, and
+   a conversion cost 10% more CPU. The switch stays as it was, and the
+   device_stress row is open at 2.00 V.
 
 ngspice did not expand $SIGNOFF_DIR
    A control-section ``write $SIGNOFF_DIR/stress.raw`` stopped the front-end

@@ -102,11 +102,13 @@ step whose code lies within an eighth of an LSB of an integer for the searched
 set, and within an eighth (or, where no step allows it, three eighths) for the
 other.
 
-`make sweep` records the ENOB against d at typical in `doc/sweep.rst`, and
-`make histogram` the model's code-density INL and DNL on a slow ramp at each
-corner. The search's coefficients leave a few codes missing there, where the
-coefficients of the simulated weights leave none (see the datasheet's
-Linearity section).
+The search sweeps its 64 candidates over plus and minus 5% of each design
+value, MSB first, at most eight times, and then takes quarter-LSB moves of one
+coefficient, or of two at once in opposite directions, while a move lowers the
+error. `make sweep` records the ENOB against d at typical (the weight-error
+sweep document), and `make histogram` the model's code-density INL and DNL on
+a slow ramp at each corner. The search's coefficients leave a few codes
+missing at slow and fast (the datasheet, Linearity).
 
 ## Cost
 
@@ -128,8 +130,8 @@ and 7a59e50) gave the same row figures and took 29 and 28.5 minutes.
 | `make test` | The tests: the unit tests (pytest), then `signoff run` on `signoff/cdac_array.toml` and on `signoff/majra.toml`, whose last line is the verdict |
 | `make layout` | Draws one side's DAC array into `build/gds/cdac_array.gds` and prints each weight's centroid |
 | `make flow` | Takes the logic through the stock OpenROAD flow in `build/flow` and writes the placed load of the power-up deck, `benches/logic_rail.spice` |
-| `make crossings` | Runs the short benches at six crossings of the specification's ranges, and convert at two, outside CI (see `doc/crossings.rst`) |
-| `make sweep` | Runs the model at typical with the first four weights off by d from 0 to 5%, outside CI, and writes `doc/sweep.rst` and `doc/sweep.png` |
+| `make crossings` | Runs the short benches at six crossings of the specification's ranges, convert at two, and wake, comparator and convert with VDDA and VDDD apart at four, outside CI (the crossings document) |
+| `make sweep` | Runs the model at typical with the first four weights off by d from 0 to 5%, outside CI, and writes the weight-error sweep document and its curve |
 | `make histogram` | Runs the model's slow ramp at tt, slow and fast, outside CI, and draws `doc/histogram.png` |
 | `make curves` | Draws the datasheet's deviation and wake curves from the last whole run in `build/signoff/majra` |
 
