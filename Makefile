@@ -47,17 +47,11 @@ test: pytest signoff
 pytest: venv cosim
 	python3 -m pytest -q tests
 
-# The converter's configuration runs half again as many simulations as there are cores. signoff
-# starts them in the order of the rows, so the flow, whose rows come late, then starts among the
-# first, and each of the four faults gets three of twelve cores, enough for the wake fault's three
-# corners at once.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
-
 # the drawn array's own configuration first, which stops here unless it passes or is open
 signoff: venv cosim layout
 	signoff run signoff/cdac_array.toml
 	python3 -m majra.provenance build/signoff/majra.source.txt
-	signoff run -j $(SIGNOFF_JOBS) signoff/majra.toml
+	signoff run signoff/majra.toml
 
 # one side's DAC array, drawn by klayout.db
 layout: build/gds/cdac_array.gds

@@ -416,3 +416,27 @@ The model's ENOB at fast fell to 9.48 bit
    The stage now takes the best quarter-LSB move of one coefficient, or of two
    at once in opposite directions, until none lowers the error. Replayed on the
    same records, the ENOB is 9.59, 9.54 and 9.57 bit at typical, slow and fast.
+
+A transistor conversion cost 45 CPU seconds against 35
+   With breakpoints at every latch window and no step longer than 2 ns, a
+   conversion took about 4,000 time points and 13,000 iterations. Device bypass
+   skips the devices whose terminals have not moved, and the step may now grow
+   to 10 ns between breakpoints. Side by side at typical, with nine simulations
+   sharing the eight cores, twelve conversions took 633 CPU seconds as they
+   were, 597 with bypass, 572 with the longer step and 538 with both, with the
+   same codes and decisions in each. The weight deck went from 112 to 88 CPU
+   seconds with both and with each bit returned to the tracking code as the
+   next is lowered, its steps within 0.01 unit and its offset the same.
+
+The flow started among the last runs
+   signoff starts the runs of a configuration in the order of the rows that
+   read them, the locked rows first, and the flow's rows come after those of
+   convert, wake, bias, noise and model. With one run a core the flow starts
+   when the convert runs end, and the faults give each of their four sub-runs
+   two cores, so the wake fault runs its three corners in two rounds. A
+   clean-clone run with half again as many simulations as cores (commit
+   85e7aef) started the flow at once and ran the wake fault's corners
+   together, but the crowded cores raised a conversion to 46 to 48 CPU
+   seconds and the whole run to 169 CPU minutes in 30 minutes. The sign-off
+   runs one simulation a core again, and the flow has four threads, so that it
+   ends sooner once the convert runs have freed their cores.
