@@ -297,10 +297,10 @@ work that is not built yet and stay open until it is.
        latch's fine steps are narrowed to measured windows, the converter
        decks run with device bypass and steps of up to 10 ns between events,
        the wake deck takes fine steps only at its decisions, and the split
-       power-down row has a deck of its own that stops after power-down.
-       signoff starts its runs in the order of the rows, so the flow is
-       started early by running half again as many simulations as cores,
-       which also gives each fault three cores.
+       power-down row has a deck of its own that stops after power-down, and
+       the flow has four threads. signoff starts its runs in the order of the
+       rows, so the flow still starts when the convert runs end; running more
+       simulations than cores started it at once but raised the CPU.
      - The README's cost figures from the clean-clone CI run
    * - R9
      - The 1 MS/s current was misadded (about 120 uA, not 80).
