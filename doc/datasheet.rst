@@ -16,8 +16,9 @@ the first conversion after release is sampled 1 us later.
 Every figure below names the run that made it and whether it comes from the
 transistors (ngspice, with the drawn DAC array extracted), the schematic of a
 block, the real-number model, the RTL or the routed logic. Unless a section names another run, the figures come from the clean-clone
-run of the project's CI on 21 December 2026 at commit 5950779, which ended
-SIGNOFF PASS. The
+run of the project's CI on 21 December 2026 at commit RUNCOMMIT, which ended
+SIGNOFF OPEN with one project row open, the voltage across the bootstrapped
+switch's top-plate device at an input a tenth beyond full scale. The
 table under Performance is written from that run's figures by
 ``majra/datasheet_table.py``.
 
@@ -95,24 +96,27 @@ k and m is the mid code (``1000_1010_0110``). The design coefficients are
 L_k = w_k x 1024 / 1296, so L_1 is 448.75. The converted range is plus and
 minus VREF x 1296 / C_T, where C_T is one side's whole top-plate capacitance,
 so top-plate sampling leaves a positive gain error, which is not trimmed.
-The gain error and offset below are untrimmed, from the convert bench of the
-CI run. The offset is read by a bisection of sampled comparator decisions to
+The range, gain error and offset below are untrimmed, from the convert bench
+of the CI run, and the top-plate parasitic is the front-end bench's, which
+reads it from the charge that the top plate draws while tracking (the convert
+bench prints 113 fF, from the switched capacitance of the extracted array and
+the measured steps). The offset is read by a bisection of sampled comparator decisions to
 0.094 mV, and the nominal corners, which carry no mismatch, read the middle of
 the interval above zero.
 
 ========================== ========== ========== ==========
 Quantity                   tt         slow       fast
 ========================== ========== ========== ==========
-Converted range (plus and  1.785 V    1.787 V    1.781 V
+Converted range (plus and  1.784 V    1.787 V    1.781 V
 minus)
-Gain error                 +0.86%     +0.71%     +1.05%
-Top-plate parasitic, one   120 fF     121 fF     119 fF
+Gain error                 +0.89%     +0.74%     +1.08%
+Top-plate parasitic, one   124 fF     125 fF     123 fF
 side, array extracted
 Offset, nominal corner     +0.05 mV   +0.05 mV   +0.05 mV
 ========================== ========== ========== ==========
 
-In the three fixed-seed mismatch samples at typical the offset read +9.70,
--9.33 and -0.80 mV, and the gain error +0.859%, +0.856% and +0.860%. The
+In the three fixed-seed mismatch samples at typical the offset read -15.98,
++4.92 and +1.27 mV, and the gain error +0.884%, +0.889% and +0.886%. The
 offset of a part is therefore a few LSB and must be removed by the system if
 it matters there.
 
@@ -205,9 +209,10 @@ Weight errors and ENOB
 The model converts a coherent 0.90 full-scale sine (4096 samples, 127
 cycles, IEEE 1241 four-parameter fit, referred to the 1024-code range) with the
 first four weights scaled by 1 - 0.9d, 1 + 0.8d, 1 - 0.6d and 1 + 0.7d. At
-d = 5% in the CI run, the calibrated ENOB was 9.59 bit at typical, 9.56 at slow
-and 9.57 at fast, and with the design coefficients 5.20 at each. The search
-ran its full eight sweeps at every corner. The quantisation of the unit
+d = 5% in the CI run, the calibrated ENOB was 9.59 bit at typical, 9.54 at slow
+and 9.56 at fast, and with the design coefficients 5.20 at each. The search
+ran its full eight 64-candidate sweeps at every corner before its quarter-LSB
+moves. The quantisation of the unit
 staircase and the final rounding limit the ENOB to about 9.66 bit. The sweep
 of d from 0 to 5% at typical (``make sweep``, table in the weight-error sweep
 document) is plotted below.
@@ -220,18 +225,20 @@ Supply current
 ================================= ========== ========== ========== ==============================
 Current                           tt         slow       fast       Source
 ================================= ========== ========== ========== ==============================
-VDDA and VREF, converting at      52.4 uA    46.0 uA    64.0 uA    transistors, convert bench
+VDDA and VREF, converting at      52.9 uA    46.5 uA    64.2 uA    transistors, convert bench
 500 kS/s
-VDDD, always-on and interface     0.63 uA    0.55 uA    0.86 uA    transistors, convert bench
-cells, converting
-Power-down, VDDA                  0.001 uA   0.0002 uA  0.42 uA    transistors, wake bench
-Power-down, VDDD                  0.25 uA    0.20 uA    0.45 uA    transistors, wake bench
-Power-down, VREF                  0.0001 uA  0.0001 uA  0.001 uA   transistors, wake bench
-Power-down, total                 0.25 uA    0.20 uA    0.87 uA    transistors, wake bench
+VDDD, interface cells,            0.63 uA    0.56 uA    0.73 uA    transistors, convert bench
+converting
+Power-down, VDDA                  0.0003 uA  0.0002 uA  0.020 uA   transistors, wake bench
+Power-down, VDDD                  0.24 uA    0.20 uA    0.44 uA    transistors, wake bench
+Power-down, VREF                  0.0001 uA  0.0000 uA  0.005 uA   transistors, wake bench
+Power-down, total                 0.24 uA    0.20 uA    0.47 uA    transistors, wake bench
 ================================= ========== ========== ========== ==============================
 
-The gated logic is not simulated as transistors, so its own current while
-converting is not in the VDDD figure. Its cells hold 22.9 pF at typical
+The convert bench runs the always-on cells' logic in Icarus, so the VDDD
+figure while converting holds the kit's interface buffers and level shifters
+alone. The gated logic is not simulated as transistors either, so its own
+current while converting is not in the VDDD figure. Its cells hold 22.9 pF at typical
 (23.5 pF at ss, the flow's placed cells summed by the kit's device models), so
 each percent of that capacitance switched in every clock cycle adds 3.3 uA at
 8 MHz and 1.8 V. In power-down the header bounds the gated logic's share to
@@ -244,12 +251,15 @@ Wake
 
 The bias is off in power-down and starts at release. At every corner the
 first conversion after a release 2 ns before a clock edge sampled 1.003 us
-later and gave the same code as the next one (0.0002 LSB apart at worst, at
-slow, where both are read as analog levels at the pins). The bias current was
-within 1% of its final value 66 to 99 ns after release (bias bench, below),
-and the power-up of the logic's rail left VDDL within 0.04% of VDDD when the
-reset let go, with the flow's placed load. A conversion cut by power-down in
-its decisions gave no VALID.
+later and gave the same code as a conversion of the same input made before
+power-down (0.0002 LSB apart at worst, at typical, where both are read as
+analog levels at the pins). The bias current was within 1% of its final value
+68 to 105 ns after power-up or release (bias bench), and the power-up of the
+logic's rail left VDDL within 0.04% of VDDD when the reset let go, with the
+flow's placed load. A conversion cut by power-down in its decisions gave no
+VALID. With VDDA at 1.89 V and VDDD at 1.71 V at fast, the power-down current
+was 0.38 uA from every supply (0.030 uA from VDDA), read by the power-down
+deck, which enters power-down as the wake deck does and stays there.
 
 .. image:: wake.png
 
@@ -261,16 +271,16 @@ Block                              Area (um2)   Source
 ================================== ============ ===============================================
 DAC arrays, two sides              48,612       drawn, 24,306 a side
 Logic core                         16,000       placed and routed at 60% utilisation, 1,411 cells
-DAC drivers and VREF decoupling,   12,881       estimated
+DAC drivers and VREF decoupling,   13,645       estimated
 two sides
-Bootstrapped switches, two         1,752        estimated
+Bootstrapped switches, two         2,067        estimated
+Calibration switches, two          1,477        estimated
 Header and always-on cells         1,402        estimated
 Preamplifier                       819          estimated
-Bias                               357          estimated
-Calibration switches, two          263          estimated
-Interface and isolation cells      278          Liberty area of the kit cells
+Interface and isolation cells      403          Liberty area of the kit cells
+Bias                               358          estimated
 StrongARM latch                    114          estimated
-Total before top-level wiring      82,478
+Total before top-level wiring      84,897
 ================================== ============ ===============================================
 
 The estimates are ``majra/area.py``: every transistor and resistor grown by

@@ -32,51 +32,58 @@ kit cells on VDDD that isolate its outputs and release its reset.
 
 ## Results
 
-Figures of one clean-clone run of `.ci/run` (through `make test`) on
-21 December 2026 at commit 5950779, which ended SIGNOFF PASS for both
-configurations, taken from
-its `spec/values.csv` and the benches' logs. The drawn DAC array is simulated
-extracted (C only) in the convert, model, wake and front-end benches, and the
-model takes its figures from the same corner's transistor simulations. Every
-other block is simulated from its SPICE schematic with estimated wire loads,
-and the kit's standard cells from the kit's netlists. `doc/datasheet.rst` has
-every row at every corner from the same run.
+Figures of one clean-clone run of `.ci/run` (through `make test`, with an
+empty HOME) on 21 December 2026 at commit RUNCOMMIT, taken from its
+`spec/values.csv` and the benches' logs. The drawn array's configuration ended
+SIGNOFF PASS, and the converter's SIGNOFF OPEN, with the one row that failed,
+device_stress, on the open list. The drawn DAC array is simulated extracted
+(C only) in the convert, model, wake and front-end benches, and the model takes
+its figures from the same corner's transistor simulations. Every other block is
+simulated from its SPICE schematic with estimated wire loads, and the kit's
+standard cells from the kit's netlists. The datasheet has every row at every
+corner from the same run.
 
 | Row | Limit | Typical | Worst over tt, slow and fast | Source |
 |---|---|---|---|---|
-| linearity, eight DC inputs from the end-point line, searched coefficients | 1.5 LSB | 0.68 LSB | 0.81 LSB (slow) | transistors, array extracted |
-| linearity_tt, the same in three mismatch samples at typical | 1.0 LSB | 0.22 LSB worst sample | typical only | transistors, array extracted |
+| linearity, eight DC inputs from the end-point line, searched coefficients | 1.5 LSB | 0.66 LSB | 0.81 LSB (slow) | transistors, array extracted |
+| linearity_tt, the same in three mismatch samples at typical | 1.0 LSB | 0.41 LSB worst sample | typical only | transistors, array extracted |
 | agreement, model against transistor codes, each less its zero-input code | 1.0 LSB | 0 | 0 | model and transistors |
-| function, coefficients from the simulated weights | 1.5 LSB | 0.65 LSB | 0.67 LSB (fast) | transistors, array extracted |
-| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 52.4 uA | typical only | transistors, array extracted |
-| wake, conversion sampled 1 us after power-down release | 1 LSB | 0.00003 LSB (equal codes) | 0.0002 LSB (slow, equal codes) | transistors, array extracted |
-| powerdown_current, VDDA, VDDD and VREF | 2 uA at fast | 0.25 uA (printed) | 0.87 uA (fast) | transistors, array extracted |
+| function, coefficients from the simulated weights | 1.5 LSB | 0.34 LSB | 0.67 LSB (fast) | transistors, array extracted |
+| active_current, VDDA plus VREF at 500 kS/s | 250 uA | 52.9 uA | typical only | transistors, array extracted |
+| wake, conversion sampled 1 us after power-down release, against one before power-down | 1 LSB | 0.0002 LSB (equal codes) | 0.0002 LSB (tt, equal codes) | transistors, array extracted |
+| powerdown_current, VDDA, VDDD and VREF | 2 uA at fast | 0.24 uA (printed) | 0.47 uA (fast) | transistors, array extracted |
 | noise, input-referred comparator noise, an estimate from `.noise` | 0.5 mV | 0.18 mV | 0.23 mV (fast) | schematic |
-| enob, calibrated, first four weights off by up to 4.5% (d = 5%) | 9.0 bit | 9.59 bit | 9.56 bit (slow) | model |
+| enob, calibrated, first four weights off by up to 4.5% (d = 5%) | 9.0 bit | 9.59 bit | 9.54 bit (slow) | model |
 | enob_uncalibrated, design coefficients, same weight errors | printed | 5.20 bit | 5.20 bit | model |
-| startup, bias to within 1% | 600 ns | 80.8 ns | 99.0 ns (slow) | schematic |
+| startup, bias to within 1% | 600 ns | 84.4 ns | 105.0 ns (slow) | schematic |
 | stability, peak return ratio of the bias loop | -2 dB | -5.14 dB | -4.96 dB (fast) | schematic |
 | logic_bench, failed checks around the model | 0 | 0 | no corner | RTL and model |
-| logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL |
+| logic_reset, unknown outputs and failed checks of the reset test | 0 | 0 | no corner | RTL |
 | flow_violations, routing, DRC and antenna | 0 | 0 | no corner | routed logic |
 | flow_slack_slow and flow_slack_fast, 5% derate | 0 ns | 0.717 ns (slow, hold) | 0.254 ns (fast, hold) | routed logic |
 
-Every project row holds as well (the datasheet's table lists them), and so do
-the stretch row for model ENOB of 9.5 (9.56 bit worst) and the array's own
-configuration, `signoff/cdac_array.toml` (DRC, LVS, extraction and no MIM unit
-off its weight). The 1 MS/s stretch mode is not built. Each planted fault
-failed its row: the bias pull-up switched by PD (startup_rails), the sum
-truncated in place of rounded (logic_bench), the P-side array's bits 3 and 4
-crossed (enob) and one MSB unit on the wrong bottom plate in the array's own
-configuration. At typical the converted range is plus and minus 1.785 V, a
-gain error of +0.86% untrimmed, and the comparator offset read +0.05 mV (the
+Every project row holds but one, and so do the stretch row for model ENOB of
+9.5 (9.54 bit worst) and the array's own configuration (DRC, LVS, extraction
+and no MIM unit off its weight). The open row is device_stress: at the first
+trial of an input a tenth beyond full scale, the top plate is lifted to
+2.00 V, and the thin device of the bootstrapped switch that holds it sees that
+much, against 1.95 V; at full scale it sees 1.91 V. Four designs were tried
+(the design failures document lists them). The split-supply row reads 0.38 uA
+in power-down with VDDA at 1.89 V and VDDD at 1.71 V at fast, and the
+interrupted conversion gives no code. The 1 MS/s stretch mode is not built.
+Each planted fault failed its row: the bias pull-up switched by PD
+(startup_rails), the start-up's foot switch on the wrong polarity (wake), the
+sum truncated in place of rounded (logic_bench), the P-side array's bits 3 and
+4 crossed (enob) and one MSB unit on the wrong bottom plate in the array's own
+configuration. At typical the converted range is plus and minus 1.784 V, a
+gain error of +0.89% untrimmed, and the comparator offset read +0.05 mV (the
 middle of a bisection interval of 0.094 mV). The power-down current at fast is
-0.42 uA from VDDA, 0.45 uA from VDDD and 0.001 uA from VREF, of which 0.012 uA
-is the header's bound on the gated logic (VDDL held at VSSD). The kit's
-standard-cell netlists carry no junction areas, so the always-on cells' drain
-junction leakage is not in the power-down figure. The six crossings of the
-specification's ranges and convert at two of them are in `doc/crossings.rst`,
-where every row held in the runs made before the model existed.
+0.020 uA from VDDA, 0.441 uA from VDDD and 0.005 uA from VREF, of which
+0.012 uA is the header's bound on the gated logic (VDDL held at VSSD). The
+kit's standard-cell netlists carry no junction areas, so the always-on cells'
+drain junction leakage is not in the power-down figure. The crossings of the
+specification's ranges, and the supplies apart, are in the crossings
+document.
 
 ## Model and calibration
 
@@ -112,15 +119,28 @@ missing at slow and fast (the datasheet, Linearity).
 
 ## Cost
 
-The whole CI run took 25 minutes of wall time and 130 CPU minutes. The
-transistor conversions dominate it, at 58 to 61 CPU seconds a conversion
-(`cpu.txt` in each convert run folder, twelve conversions in 694 to 726 s)
-against a budget of 20 s, with the weight deck adding 102 to 130 s to each
-convert run. The flow bench took 805 CPU seconds over 536 s of wall time, and
-each model run about 2 CPU minutes, almost all of it the weight deck (91 to
-130 CPU seconds) and 5 to 7 seconds of Icarus. The three fault runs took 203 s
-of wall time. Two earlier clean-clone runs of the same day (commits 3fcb003
-and 7a59e50) gave the same row figures and took 29 and 28.5 minutes.
+COSTRUN
+
+Each lever was measured side by side in one run at typical, the decks as they
+were at commit d25f152 against the same decks with one lever and with all, nine
+simulations sharing the eight cores (CPU seconds of each ngspice process). No
+lever changed a code or a decision of the convert bench's twelve conversions,
+or the wake deck's codes and interrupted-conversion count; the wake deck's
+power-down current moved by 1%:
+
+| Deck | As it was | Device bypass | Steps up to 10 ns | Both |
+|---|---|---|---|---|
+| Twelve conversions (convert bench) | 633 s | 597 s (0.94) | 572 s (0.90) | 538 s (0.85) |
+
+| Deck | As it was | Fine steps at the decisions only | And steps up to 10 ns |
+|---|---|---|---|
+| Wake deck | 604 s | 519 s (0.86) | 449 s (0.74) |
+
+The weight deck, with both levers and each bit returned to the tracking code as
+the next is lowered, went from 112 to 88 CPU seconds (0.79) in a side-by-side
+pair of runs, its steps within 0.01 unit and its offset the same. The
+split-supply power-down row reads a deck that enters power-down as the wake
+deck does and stops after its windows, in place of a second whole wake run.
 
 ## Commands
 
