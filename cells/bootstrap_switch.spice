@@ -13,8 +13,10 @@ xhold_load VSSA hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 * 105 C with the top plate 0.11 V below ground and VIN at 1.8 V, and the lower one here sees only 0.11 V.
 * Each stays at 12 um, inside the kit's widest bin, which leaks a tenth as much a micron at l = 0.15 um.
 * xmain_out holds the top plate, which reaches 2.0 V at the first trial of an input a tenth beyond full
-* scale, so it sees that much from bulk and gate while holding. A thick-oxide device there has too little
-* overdrive from a VDDA boost, and its channel charge moved the sample by 4 mV.
+* scale, so it sees that much from bulk and gate while holding. An input at full scale also takes it past
+* 1.95 V, briefly, at the edge that resets the MSB and raises bit 2, because bit 2's bottom plate rises
+* before the MSB's falls. A thick-oxide device there has too little overdrive from a VDDA boost, and its
+* channel charge moved the sample by 4 mV.
 xmain_in VIN gate series VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 85 ohm each at 1.8 V in
 xmain_out series gate VOUT VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the upper one
 

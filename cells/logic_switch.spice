@@ -2,8 +2,8 @@
 
 * gate drive
 * The header turns off at once and on slowly. A kit buffer would swing its gate in under a ns and draw
-* about 30 mA from VDDD to charge the logic's rail, so a long pull-down ramps it over 30 to 45 ns and
-* keeps the inrush near 5 mA.
+* about 30 mA from VDDD to charge the logic's rail, so a long pull-down ramps it over 30 to 45 ns to hold
+* the inrush down. The power-up bench prints the inrush as inrush_ma and the dip on VDDD as vddd_dip_mv.
 xinvp pd_b PD VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ hvt, as it is off in power-down
 xinvn pd_b PD VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
 xoff gate pd_b VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the header off in about 4 ns

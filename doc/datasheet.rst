@@ -18,23 +18,24 @@ transistors (ngspice, with the drawn DAC array extracted), the schematic of a
 block, the real-number model, the RTL or the routed logic. Unless a section names another run, the figures come from the clean-clone
 run of the project's CI on 21 December 2026 at commit RUNCOMMIT, which ended
 SIGNOFF OPEN with one project row open, the voltage across the bootstrapped
-switch's top-plate device at an input a tenth beyond full scale. The
+switch's top-plate device, which exceeds 1.95 V at an input a tenth beyond
+full scale and at inputs within full scale too. The
 table under Performance is written from that run's figures by
 ``majra/datasheet_table.py``.
 
 Pins
 ----
 
-================= ========= ===============================================================
+================= ========= ======================================================================
 Pin               Direction Function
-================= ========= ===============================================================
+================= ========= ======================================================================
 VINP, VINN        analog in Differential input, plus and minus VREF around VCM
 VCM               analog in 0.9 V common mode, used while a calibration level is sampled
 VREF              supply    1.8 V reference of the DAC drivers
 VDDA, VSSA        supply    Analog supply and ground
 VDDD, VSSD        supply    Logic supply and ground
 CLK               in        8 MHz clock
-RST_N             in        Asynchronous reset, active low
+RST_N             in        Asynchronous reset, active low; assert it, or PD, once after power-up
 PD                in        Power-down, active high, acts without the clock
 START             in        Starts a conversion, back to back while high
 CAL               in        The conversion that starts samples a DAC-generated level
@@ -44,7 +45,7 @@ CODE[9:0]         out       Offset-binary result
 DECISIONS[11:0]   out       Raw decisions of the last conversion, decision 1 in bit 11
 VALID             out       One-cycle strobe with each code
 BUSY              out       High from the start of tracking to the code
-================= ========= ===============================================================
+================= ========= ======================================================================
 
 Each coefficient is an unsigned 12-bit number in output LSBs with two
 fractional bits. Every output is held low in power-down, and every input of
@@ -79,6 +80,12 @@ held high the next conversion tracks from that edge, which gives 500 kS/s.
 The register-level timing, the handling of START, CAL and RST_N inside a
 conversion, and the power-down sequence are in the conversion logic's
 reference manual (sections Conversion and Mode changes).
+
+The always-on synchroniser and the gated logic come up in unknown states when
+the supplies rise, and a state that the logic never enters from reset holds
+the converter idle. RST_N or PD must therefore be asserted once after VDDA
+and VDDD are up and before the first conversion. A part whose RST_N is tied
+high and whose PD is held low from power-up may never convert.
 
 After PD is released, the bias starts and tracking begins five cycles after
 the first rising edge that sees the release, so a release just before an edge
@@ -303,8 +310,10 @@ Limits of these figures
 - The transistor runs see no device noise. The linearity and function rows
   are therefore free of noise, and their inputs sit half a unit from any
   decision threshold.
-- The kit's standard-cell netlists carry no junction areas, so the always-on
-  cells' drain junction leakage is not in the power-down figure.
+- The kit's standard-cell netlists carry no junction areas or wiring, so the
+  power-down figure leaves out both the always-on cells' junction leakage and
+  the charge that the running clock moves in their junctions and wiring, and
+  reads low.
 - The gated logic's own current is not simulated (see Supply current).
 - Only the DAC array and the logic are drawn. Every other block is simulated
   from its schematic with estimated wire loads.

@@ -241,8 +241,10 @@ work that is not built yet and stay open until it is.
      - Thick-oxide cascode, boost and lift devices in both switches,
        thick-oxide DAC drivers, a ramped first charge of the gate. The
        switch's top-plate device still holds 2.00 V from bulk and gate at the
-       first trial of an input a tenth beyond full scale (1.91 V at full
-       scale), because that trial lifts the top plate 0.1 V past the input.
+       first trial of an input a tenth beyond full scale, because that trial
+       lifts the top plate 0.1 V past the input. An input at full scale takes
+       it past 1.95 V too, at the edge that resets the MSB and raises bit 2,
+       which the front-end bench does not drive.
      - Row ``device_stress`` (front-end bench, every corner), open in
        ``signoff/pending`` at 2.00 V with its four attempts
    * - R2

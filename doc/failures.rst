@@ -155,9 +155,10 @@ A bias start-up node left the rails in power-down
 
 The logic's rail drew 35 mA when it turned on
    A header driven as fast as a kit buffer charged the logic's 25 pF in a few
-   nanoseconds. Its gate now falls through a long pull-down, which limits the
-   inrush to about 5 mA and the dip on VDDD to 6 mV, and the rail still reaches
-   95% in 23 ns at slow, well before the synchroniser lets the reset go.
+   nanoseconds. Its gate now falls through a long pull-down, which limited the
+   inrush to about 5 mA and the dip on VDDD to 6 mV with the estimated logic
+   load of the time, and the rail still reaches 95% in 23 ns at slow, well
+   before the synchroniser lets the reset go.
 
 Unknown outputs reached the pins in the logic's test
    The test's model of the gated rail fell at the same instant as PD, and with
@@ -440,3 +441,20 @@ The flow started among the last runs
    seconds and the whole run to 169 CPU minutes in 30 minutes. The sign-off
    runs one simulation a core again, and the flow has four threads, so that it
    ends sooner once the convert runs have freed their cores.
+
+The front-end bench's figure at full scale was taken for the whole conversion
+   The front-end bench drives the first trial alone, and its figure at full
+   scale, below 1.95 V, was given as the bound for inputs within full scale.
+   At the falling edge that resets the MSB and raises bit 2, bit 2's bottom
+   plate rises at once while the MSB's is first kicked above VREF through its
+   driver's gate-drain capacitance and then falls over a few nanoseconds, so
+   the top plate follows bit 2 up before the MSB takes it down, and the
+   switch's top-plate device sees more than 1.95 V at full scale too. The
+   codes are not affected. The documents no longer say that full scale keeps
+   the switch devices within 1.95 V, and the device_stress row stays open.
+
+The logic's inrush was quoted from the first estimated load
+   The header's comment and the logic's reference manual gave an inrush near
+   5 mA, a figure of the estimated logic load that the flow's placed cells
+   have since replaced. The comment now names the power-up bench's printed
+   figures, and the manual gives them from the run that it names.

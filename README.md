@@ -67,8 +67,10 @@ Every project row holds but one, and so do the stretch row for model ENOB of
 and no MIM unit off its weight). The open row is device_stress: at the first
 trial of an input a tenth beyond full scale, the top plate is lifted to
 2.00 V, and the thin device of the bootstrapped switch that holds it sees that
-much, against 1.95 V; at full scale it sees 1.91 V. Four designs were tried
-(the design failures document lists them). The split-supply row reads 0.38 uA
+much, against 1.95 V. An input at full scale takes the same device past
+1.95 V as well, at the falling edge that resets the MSB and raises bit 2; the
+front-end bench drives the first trial alone, so its figure does not cover
+that edge. Four designs were tried (the design failures document lists them). The split-supply row reads 0.38 uA
 in power-down with VDDA at 1.89 V and VDDD at 1.71 V at fast, and the
 interrupted conversion gives no code. The 1 MS/s stretch mode is not built.
 Each planted fault failed its row: the bias pull-up switched by PD
@@ -80,8 +82,10 @@ gain error of +0.89% untrimmed, and the comparator offset read +0.05 mV (the
 middle of a bisection interval of 0.094 mV). The power-down current at fast is
 0.020 uA from VDDA, 0.441 uA from VDDD and 0.005 uA from VREF, of which
 0.012 uA is the header's bound on the gated logic (VDDL held at VSSD). The
-kit's standard-cell netlists carry no junction areas, so the always-on cells'
-drain junction leakage is not in the power-down figure. The crossings of the
+kit's standard-cell netlists carry no junction areas or wiring, so the
+power-down figure leaves out both the always-on cells' junction leakage and
+the charge that the running clock moves in their junctions and wiring, and
+reads low. The crossings of the
 specification's ranges, and the supplies apart, are in the crossings
 document.
 
