@@ -16,12 +16,12 @@ the first conversion after release is sampled 1 us later.
 Every figure below names the run that made it and whether it comes from the
 transistors (ngspice, with the drawn DAC array extracted), the schematic of a
 block, the real-number model, the RTL or the routed logic. Unless a section names another run, the figures come from the clean-clone
-run of the project's CI on 21 December 2026 at commit RUNCOMMIT, which ended
+run of the project's CI on 22 December 2026 at commit ac584d9, which ended
 SIGNOFF OPEN with one project row open, the voltage across the bootstrapped
 switch's top-plate device, which exceeds 1.95 V at an input a tenth beyond
 full scale and at inputs within full scale too. The
-table under Performance is written from that run's figures by
-``majra/datasheet_table.py``.
+table under Performance is written from that run's figures and the
+sign-off's status of each row by ``majra/datasheet_table.py``.
 
 Pins
 ----
@@ -165,7 +165,10 @@ high resistance and capacitance) and fast (ff, 1.89 V, 105 C, low resistance
 and capacitance), with VREF at 1.8 V and VCM at 0.9 V. The transistor rows
 simulate every analog block from its schematic with estimated wire loads, the
 DAC array from its drawn layout extracted (C only), and the kit's standard
-cells from the kit's netlists.
+cells from the kit's netlists. The status is the sign-off's own, from its
+table of the run. It reads "on the schematic" because every analog block but
+the DAC array is simulated from its schematic, and "met" alone for the rows of
+the logic. The one row missed, device_stress, is open.
 
 .. include:: datasheet_table.rst
 

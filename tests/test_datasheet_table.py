@@ -1,6 +1,6 @@
 import pytest
 
-from majra.datasheet_table import cell, table, values
+from majra.datasheet_table import cell, rows, statuses, table, values
 
 LIMITS = """
 [[spec]]
@@ -27,10 +27,19 @@ at = {vddd = 1.71}
 """
 
 
-def write(tmp_path, records):
+# the sign-off's own table of a run, as it writes it beside values.csv
+STATUS_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+""" + "".join(f"| {about} | | | | | | | {status} |\n" for about, status in
+              [("Gain", "met on the schematic"), ("Speed", "missed on the schematic"),
+               ("Current with the supplies apart", "met on the schematic")])
+
+
+def write(tmp_path, records, status_table=STATUS_TABLE):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "majra.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in records))
+    (tmp_path / "table.md").write_text(status_table)
 
 
 @pytest.mark.parametrize("order", [(0.2, 0.7), (0.7, 0.2)])
@@ -60,6 +69,7 @@ def test_agreement_names_both_sources(tmp_path):
     (tmp_path / "majra.toml").write_text('[[spec]]\nname = "agreement"\nfigure = "convert.agreement_lsb"\nmax = 1.0\n\n'
                                          '[[spec]]\nname = "linearity"\nfigure = "convert.inl_lsb"\nmax = 1.5\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nagreement,tt,0,LSB,layout\nlinearity,tt,0.7,LSB,layout\n")
+    (tmp_path / "table.md").write_text("| Row | Status |\n|---|---|\n| agreement | met |\n| linearity | met |\n")
     lines = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X").splitlines()
     agreement, linearity = lines.index("   * - agreement"), lines.index("   * - linearity")
     assert lines[agreement + 7] == "     - model against transistors, array extracted"
@@ -76,3 +86,21 @@ def test_a_row_with_conditions_reads_its_runs_at_the_corner(tmp_path, order):
     assert cell(row, {}, "fast") == "not run"
     text = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X")
     assert "     - 0.6" in text and "transistors, array extracted" in text
+
+
+def test_each_row_carries_the_sign_offs_status(tmp_path):
+    write(tmp_path, ["gain,tt,0.5,LSB,schematic", "speed,tt,8.5,,schematic"])
+    lines = table(tmp_path / "majra.toml", tmp_path / "values.csv", "run X").splitlines()
+    assert lines[lines.index("   * - gain") + 8] == "     - met on the schematic"
+    assert lines[lines.index("   * - speed") + 8] == "     - missed on the schematic"
+
+
+@pytest.mark.parametrize("status_table", [
+    "| Row | Limit |\n|---|---|\n| Gain | 1 |\n| Speed | 9 |\n| Current with the supplies apart | 2 |\n",
+    STATUS_TABLE.replace("| Speed |", "| Pace |"),
+    "\n".join(STATUS_TABLE.splitlines()[:-1]) + "\n",
+    ""])
+def test_a_status_table_that_does_not_match_the_rows_fails(tmp_path, status_table):
+    write(tmp_path, ["gain,tt,0.5,LSB,schematic"], status_table)
+    with pytest.raises(ValueError):
+        statuses(tmp_path / "table.md", rows(tmp_path / "majra.toml"))

@@ -33,7 +33,7 @@ kit cells on VDDD that isolate its outputs and release its reset.
 ## Results
 
 Figures of one clean-clone run of `.ci/run` (through `make test`, with an
-empty HOME) on 21 December 2026 at commit RUNCOMMIT, taken from its
+empty HOME) on 22 December 2026 at commit ac584d9, taken from its
 `spec/values.csv` and the benches' logs. The drawn array's configuration ended
 SIGNOFF PASS, and the converter's SIGNOFF OPEN, with the one row that failed,
 device_stress, on the open list. The drawn DAC array is simulated extracted
@@ -123,7 +123,28 @@ missing at slow and fast (the datasheet, Linearity).
 
 ## Cost
 
-COSTRUN
+The clean-clone run named under Results took 12 min 59 s of wall time and
+2,993 CPU seconds (49.9 CPU minutes: the user and system time of `.ci/run` and
+of every process that it waited for, read by `/usr/bin/time -v`) on a machine
+of 8 cores, 3.8 of them busy on average. `signoff/majra.toml` spent 491 s of
+wall time on its rows, of which the flow, started as cores came free, was the
+last 204 s alone, and 240 s on its four faults. Each bench's CPU seconds are
+its runs' own counts: the convert and model scripts' `cpu.txt`, ngspice's
+analysis time in the deck benches and the flow's `flow_cpu_s`. The bias,
+comparator, front-end, noise and logic benches print no count, so they fall
+in the rest with the unit tests, the venv, the array's configuration and the
+sign-off's own work. The seconds are this machine's; the shares are given
+for comparison with runs on others.
+
+| Bench | Runs | CPU seconds | Share of the run |
+|---|---|---|---|
+| convert | 6 (three corners, three mismatch samples) | 1,024 (167 to 178 a run, 11.3 to 12.2 a conversion) | 0.34 |
+| wake | 3, and 3 in its fault | 425 and 351 | 0.26 |
+| flow | 1 | 587 (302 s of wall time on 1.94 cores) | 0.20 |
+| model | 3, and 3 in its fault | 121 and 103 | 0.07 |
+| powerup | 3 | 103 | 0.03 |
+| powerdown_split | 1 | 49 | 0.02 |
+| the rest | | 230 | 0.08 |
 
 Each lever was measured side by side in one run at typical, the decks as they
 were at commit d25f152 against the same decks with one lever and with all, nine
