@@ -36,13 +36,14 @@ def statuses(path, ordered):
     if not split or "Row" not in split[0] or "Status" not in split[0]:
         raise ValueError(f"{path} has no Row and Status columns")
     header, body = split[0], split[2:]
+    about, status = header.index("Row"), header.index("Status")
     if len(body) != len(ordered):
         raise ValueError(f"{path} lists {len(body)} rows, the configuration {len(ordered)}")
     found = {}
     for row, cells in zip(ordered, body):
-        if len(cells) != len(header) or cells[header.index("Row")] != row.get("about", row["name"]):
+        if len(cells) != len(header) or cells[about] != row.get("about", row["name"]):
             raise ValueError(f"{path} does not list {row['name']} where the configuration has it")
-        found[row["name"]] = cells[header.index("Status")]
+        found[row["name"]] = cells[status]
     return found
 
 

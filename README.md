@@ -70,9 +70,9 @@ trial of an input a tenth beyond full scale, the top plate is lifted to
 much, against 1.95 V. An input at full scale takes the same device past
 1.95 V as well, at the falling edge that resets the MSB and raises bit 2; the
 front-end bench drives the first trial alone, so its figure does not cover
-that edge. Four designs were tried (the design failures document lists them). The split-supply row reads 0.38 uA
-in power-down with VDDA at 1.89 V and VDDD at 1.71 V at fast, and the
-interrupted conversion gives no code. The 1 MS/s stretch mode is not built.
+that edge. Four designs were tried (the design failures document lists them).
+The split-supply row reads 0.38 uA in power-down with VDDA at 1.89 V and VDDD
+at 1.71 V at fast, and the interrupted conversion gives no code. The 1 MS/s stretch mode is not built.
 Each planted fault failed its row: the bias pull-up switched by PD
 (startup_rails), the start-up's foot switch on the wrong polarity (wake), the
 sum truncated in place of rounded (logic_bench), the P-side array's bits 3 and
