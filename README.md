@@ -123,28 +123,31 @@ missing at slow and fast (the datasheet, Linearity).
 
 ## Cost
 
-The clean-clone run named under Results took 12 min 59 s of wall time and
-2,993 CPU seconds (49.9 CPU minutes: the user and system time of `.ci/run` and
-of every process that it waited for, read by `/usr/bin/time -v`) on a machine
-of 8 cores, 3.8 of them busy on average. `signoff/majra.toml` spent 491 s of
-wall time on its rows, of which the flow, started as cores came free, was the
-last 204 s alone, and 240 s on its four faults. Each bench's CPU seconds are
-its runs' own counts: the convert and model scripts' `cpu.txt`, ngspice's
-analysis time in the deck benches and the flow's `flow_cpu_s`. The bias,
-comparator, front-end, noise and logic benches print no count, so they fall
-in the rest with the unit tests, the venv, the array's configuration and the
-sign-off's own work. The seconds are this machine's; the shares are given
-for comparison with runs on others.
+The last clean-clone run, of `.ci/run` at commit af7670c on 22 December 2026
+(a fresh clone, an empty HOME), ended green with the same row figures and the
+same Performance table as the run named under Results. It took 13 min 18 s of
+wall time and 2,867 CPU seconds (47.8 CPU minutes: the user and system time of
+`.ci/run` and of every process that it waited for, read by `/usr/bin/time
+-v`) on a machine of 8 cores, 3.6 of them busy on average. On 2 cores those
+CPU seconds alone would take at least 24 minutes, against CI's limit of 120.
+`signoff/majra.toml` spent 477 s of wall time on its rows, of which the flow,
+started as cores came free, was the last 214 s alone, and 261 s on its four
+faults. Each bench's CPU seconds are its runs' own counts: the convert and
+model scripts' `cpu.txt`, ngspice's analysis time in the deck benches and the
+flow's `flow_cpu_s`. The bias, comparator, front-end, noise and logic benches
+print no count, so they fall in the rest with the unit tests, the venv, the
+array's configuration and the sign-off's own work. The seconds are this
+machine's; the shares are given for comparison with runs on others.
 
 | Bench | Runs | CPU seconds | Share of the run |
 |---|---|---|---|
-| convert | 6 (three corners, three mismatch samples) | 1,024 (167 to 178 a run, 11.3 to 12.2 a conversion) | 0.34 |
-| wake | 3, and 3 in its fault | 425 and 351 | 0.26 |
-| flow | 1 | 587 (302 s of wall time on 1.94 cores) | 0.20 |
-| model | 3, and 3 in its fault | 121 and 103 | 0.07 |
-| powerup | 3 | 103 | 0.03 |
-| powerdown_split | 1 | 49 | 0.02 |
-| the rest | | 230 | 0.08 |
+| convert | 6 (three corners, three mismatch samples) | 939 (151 to 166 a run, 10.0 to 10.6 a conversion) | 0.33 |
+| wake | 3, and 3 in its fault | 394 and 370 | 0.27 |
+| flow | 1 | 618 (306 s of wall time on 2.02 cores) | 0.22 |
+| model | 3, and 3 in its fault | 100 and 100 | 0.07 |
+| powerup | 3 | 85 | 0.03 |
+| powerdown_split | 1 | 44 | 0.02 |
+| the rest | | 217 | 0.08 |
 
 Each lever was measured side by side in one run at typical, the decks as they
 were at commit d25f152 against the same decks with one lever and with all, nine
